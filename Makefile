@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(KIT)/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+SCHEMATICS := $(basename $(notdir $(wildcard xschem/*.sch)))
+LIBRARY := $(wildcard lib/beltank/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(SCHEMATICS:%=build/schematic/%.spice)
+
+.PHONY: all layout schematic test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: layout schematic
+
+layout: $(GDS)
+
+schematic: $(NETLISTS)
+
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/gds build/log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.layout.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/log/$*.layout.log; exit 1; }
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/schematic/%.spice: xschem/%.sch
+	@mkdir -p build/schematic $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/schematic -N $*.spice $< > /dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+test: unit signoff
+
+unit:
+	tclsh tests/run.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) tests/magic.tcl < /dev/null | tee build/log/magic_tests.log | grep -E '^(PASS|FAIL|[0-9]+ passed)'
+	@tail -1 build/log/magic_tests.log | grep -q ', 0 failed$$'
+
+signoff: all
+	signoff run signoff/vco.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+namespace eval beltank {
+    variable grid_nm 5
+
+    # KIT LIMITS FOR THE 1.2 V DEVICES
+    variable kit_wmin_nm 150
+    variable kit_lmin_nm 130
+}
+
+proc beltank::fail {primitive key message} {
+    return -code error -errorcode [list BELTANK PARAM $primitive $key] \
+        "$primitive: $key $message"
+}
+
+# Checks the keys of a parameter dict and fills in defaults. Every error is
+# raised before the caller draws anything.
+proc beltank::take {primitive given required defaults} {
+    if {[catch {dict size $given}]} {
+        fail $primitive parameters "must be a dict of key and value, got '$given'"
+    }
+    set allowed [concat $required [dict keys $defaults]]
+    foreach key [dict keys $given] {
+        if {$key ni $allowed} {
+            fail $primitive $key "is not a parameter (allowed: [join [lsort $allowed] {, }])"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $given $key]} {
+            fail $primitive $key "is missing"
+        }
+    }
+    return [dict merge $defaults $given]
+}
+
+# A length in um on the 5 nm grid, returned in nm.
+proc beltank::length {primitive key value min_nm {min_reason ""}} {
+    variable grid_nm
+    if {![string is double -strict $value]} {
+        fail $primitive $key "= '$value' is not a number"
+    }
+    set exact [expr {$value * 1000.0}]
+    set nm [expr {int(round($exact))}]
+    if {abs($exact - $nm) > 1e-6 || $nm % $grid_nm != 0} {
+        fail $primitive $key "= $value um is off the 0.005 um grid"
+    }
+    if {$nm < $min_nm} {
+        set text "= $value um is below [format %g [expr {$min_nm / 1000.0}]] um"
+        if {$min_reason ne ""} {
+            append text ", $min_reason"
+        }
+        fail $primitive $key $text
+    }
+    return $nm
+}
+
+proc beltank::whole {primitive key value min {max ""}} {
+    if {![string is entier -strict $value]} {
+        fail $primitive $key "= '$value' is not a whole number"
+    }
+    if {$value < $min} {
+        fail $primitive $key "= $value is below $min"
+    }
+    if {$max ne "" && $value > $max} {
+        fail $primitive $key "= $value is above $max"
+    }
+    return [expr {$value + 0}]
+}
+
+proc beltank::choice {primitive key value choices} {
+    if {$value ni $choices} {
+        fail $primitive $key "= '$value' must be one of [join $choices {, }]"
+    }
+    return $value
+}
+
+proc beltank::flag {primitive key value} {
+    if {$value ni {0 1}} {
+        fail $primitive $key "= '$value' must be 0 or 1"
+    }
+    return $value
+}
+
+proc beltank::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}

@@ -1,0 +1,6 @@
+package ifneeded beltank 0.1 [list apply {{dir} {
+    foreach file {params geometry primitives} {
+        source [file join $dir $file.tcl]
+    }
+    package provide beltank 0.1
+}} $dir]
