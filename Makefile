@@ -35,9 +35,12 @@ build/schematic/%.spice: xschem/%.sch
 test: unit signoff
 
 unit:
-	tclsh tests/run.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) tests/magic.tcl < /dev/null | tee build/log/magic_tests.log | grep -E '^(PASS|FAIL|[0-9]+ passed)'
-	@tail -1 build/log/magic_tests.log | grep -q ', 0 failed$$'
+	@mkdir -p build/log
+	tclsh tests/run.tcl > build/log/unit.log 2>&1; status=$$?; tail -1 build/log/unit.log; \
+		grep -E 'FAILED|^==== ' build/log/unit.log; exit $$status
+	magic -dnull -noconsole -rcfile $(MAGICRC) tests/magic.tcl > build/log/magic_tests.log 2>&1 < /dev/null
+	@tail -1 build/log/magic_tests.log; grep -E 'FAILED|^==== ' build/log/magic_tests.log; \
+		tail -1 build/log/magic_tests.log | grep -q '^[1-9][0-9]* passed, 0 failed$$'
 
 signoff: all
 	signoff run signoff/vco.toml

@@ -1,0 +1,89 @@
+Design review
+=============
+
+Findings 1 to 12 are the plan's design review ("Design review of the architecture"). Findings 13 to 15 come from a second reading of the plan and were not simulated by their author. The last column names the test or run that covers each finding, or says plainly that it is not built yet. Every finding that is not covered has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A complementary core with a PMOS tail leaves the tail in triode at slow_hot and cannot start at tune 0 V.
+     - high
+     - NMOS-only pair, PMOS tail into the centre tap of the three-terminal spiral.
+     - Partly. ``study/core_sizing.sp`` gives the sample tail 2.41 mA at 0.35 V source-drain and the pair's Vgs as 0.543 V at slow_hot (``doc/primitives.md``). The tank study's headroom and start-up runs at slow_hot and at the ss, -40 C, 1.08 V crossing are not built yet.
+   * - 2
+     - sg13_hv_svaricap stops a transient above about 52 C, so every slow_hot run would be void.
+     - high
+     - The SVaricap is not used. The varactors are inversion-mode sg13_lv_nmos or sg13_lv_pmos banks.
+     - Not built yet. The first vco testbench run at slow_hot and tune 1.2 V will cover it.
+   * - 3
+     - With SVaricap units and a large core the band misses 1.80 to 1.90 GHz at the corners.
+     - high
+     - Smaller NMOS-only core, AC-coupled MOS varactors, a band budget with buffer, pads and wiring included.
+     - Not built yet. The band row on the schematic at the three corners and the crossings, then after extraction.
+   * - 4
+     - A buffer that switches fully still gives 0.71 to 0.76 Vpp with half the core tail, so the half-tail fault is not caught.
+     - high
+     - Degenerated class-A buffer, the patch run on the schematic at all corners first, a second fault that halves the buffer tail. A fault the design still passes stays listed.
+     - Not built yet. Faults half_tail and half_buffer_tail are pending.
+   * - 5
+     - Under a layout fault a testbench can probe only nets labelled in the top cell.
+     - medium
+     - tankp and tankn are labelled on metal in the vco top cell.
+     - Not built yet. The half-tail fault run on the layout will cover it.
+   * - 6
+     - The mux misses 50 ohm at slow_hot with 160/480 um gates, a coarse sweep hides the peak, and the cold crossing is far off.
+     - high
+     - Gates of 200/600 um or more, input steps of 10 mV or less, a boosted gate or a listed miss at ss, -40 C, 1.08 V.
+     - Not built yet. The mux testbench at the three corners, then the crossing run.
+   * - 7
+     - Start-up counted from the enable edge includes 32 ns of mirror turn-on, and a kick at the edge decays before the core has gain.
+     - medium
+     - Mirror gate precharged from en so the tail settles within 10 ns at slow_hot. The kick comes when the tail reaches 90 %.
+     - Not built yet. The startup row at slow_hot.
+   * - 8
+     - A guard-ring check that accepts any enclosing ring of the right type misses a removed inner ring.
+     - medium
+     - The innermost ring of each device must be closed, of its type, and enclose no device of the other type.
+     - Not built yet. checks/guard_ring and the missing-guard-ring fault are pending. The xpair and mirror primitives already give each row its own ring (``tests/run.tcl``, ring tests).
+   * - 9
+     - CI time exceeds 60 minutes with full mismatch, finger-by-finger extraction and two ngspice threads.
+     - high
+     - Mismatch only on core_current, merged fingers, one ngspice thread a run, the whole signoff run timed on two cores.
+     - Partly. This release's CI run is timed on two cores in the closing note of its change. It holds no testbench yet, so the budget with benches is not measured.
+   * - 10
+     - Rp falls with the square of frequency, to 0.86 of its value at the bottom of the band.
+     - medium
+     - The pair is sized for start-up at slow_hot and tune 0 V.
+     - Partly. A hand estimate from ``study/core_sizing.sp`` gives a loop gain of about 1.7 for the sample pair at 1.72 GHz with a 4 nH spiral at Q = 7 (``doc/primitives.md``). The startup row at slow_hot is not built yet.
+   * - 11
+     - Magic's generators for the SVaricap and the spiral give layouts that the kit's KLayout deck refuses.
+     - high
+     - Spirals come from the kit's KLayout PCells, read into Magic as readonly GDS. The MOS rows of the primitives are drawn from layers.
+     - Partly. The four MOS sample cells pass signoff's drc with the kit's deck. The spiral sample cell is not built yet.
+   * - 12
+     - Magic cannot extract a spiral cell, and signoff simulates only a netlist that the project gives.
+     - high
+     - ``make extract`` writes the project's own netlist with merged fingers and the spiral as a subcircuit of models/spiral.lib.
+     - Not built yet. The tank sample cell's lvs and pex are pending.
+   * - 13
+     - The noise of the varactor bias resistors modulates the frequency through the gate bias, about -116 dBc/Hz at 1 MHz with 10 kohm, and a phase-noise figure built only from the tank's noise current near f0 misses it.
+     - medium
+     - Rule for the tank: the study chooses the bank and bias resistor with this noise included, and the noise testbench adds the resistors' noise times the simulated gate-bias sensitivity to the printed phase noise.
+     - Not built yet. Pending as plan:case:varactor_bias_noise.
+   * - 14
+     - Swing, start-up and phase noise are simulated with lossless varactors, so a varactor Q of 20 would drop the amplitude by about 10 % unseen, worst at mid-tune.
+     - medium
+     - Rule for the tank: the calculated channel and gate resistance is placed in series with each varactor in the netlists that the vco and noise testbenches run, and a mid-tune run is added.
+     - Not built yet. Pending as plan:case:varactor_q.
+   * - 15
+     - Varactor gates biased from vddc can see about 1.7 V peak across 1.2 V oxide at fast_cold and tune 0 V, which no row or testbench watches.
+     - medium
+     - Rule for the tank: gate bias and coupling ratio are chosen so that the peak gate-to-tune voltage stays within the device rating, and the vco testbench prints that peak at tune 0 V at every corner.
+     - Not built yet. Pending as plan:case:varactor_oxide.

@@ -1,0 +1,41 @@
+# beltankpads
+
+A 1.8 GHz differential LC VCO on IHP SG13G2 from 1.2 V devices, and the Magic Tcl library of layout primitives that draws it. The VCO follows "A 1.8 GHz SiGe HBT VCO using 0.5 um BiCMOS Process" (section III, Fig. 4), translated to an NMOS cross-coupled pair of sg13_lv_nmos fed by a sg13_lv_pmos tail. An analog pad cell with dantenna and dpantenna ESD diodes and a two-input transmission-gate mux belong to the same release.
+
+The specification is `signoff/vco.limits.toml`. What is not met yet is listed in `signoff/pending`, one row each with its reason.
+
+## Status
+
+| Part | State |
+|---|---|
+| guard_ring, xpair, mirror primitives | drawn, four sample cells pass DRC, LVS and PEX |
+| varactor_array, rf_pad primitives | not built |
+| vco, analog_pad, tg_mux cells | not built |
+| testbenches and spec rows | not built, all rows pending |
+
+## Set-up and use
+
+The machine needs Magic, xschem, netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the machine's `signoff` command. `.ci/run` installs make and Tcl from Debian where they are missing and stops with a message where another tool is missing.
+
+```
+make          # every layout (build/gds) and schematic netlist (build/schematic)
+make test     # unit tests, then signoff run signoff/vco.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `lib/beltank/` | the Tcl package of primitives (`package require beltank` in Magic) |
+| `layout/` | one Magic script per cell, writing `build/gds/CELL.gds` |
+| `xschem/` | one schematic per cell, netlisted with the kit's xschemrc |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `tests/` | tcltest cases for the primitives, in tclsh and in Magic |
+| `study/` | ngspice decks behind the figures in `doc/` |
+| `doc/` | primitives, design notes and the design review table |
+
+## Packages
+
+The plan names CACE for the datasheets. No datasheet exists yet, so nothing in this release uses it.

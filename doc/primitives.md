@@ -1,0 +1,66 @@
+# Layout primitives
+
+The primitives are procs of the Tcl package `beltank` in `lib/beltank/`, loaded in Magic with the kit's `ihp-sg13g2.magicrc`. Each takes a cell name and a dict of parameters, checks every parameter before it draws, paints one cell with its ports labelled on metal, and returns the size and port rectangles in um. Each also has a `_plan` form that returns the same geometry in nm without Magic, which the unit tests use.
+
+```tcl
+lappend auto_path [file join [pwd] lib]
+package require beltank
+beltank::xpair prim_xpair_n {type n w 10 l 0.13 fingers 8 dummies 2}
+gds write build/gds/prim_xpair_n.gds
+```
+
+A refused parameter raises an error with the code `BELTANK PARAM primitive key`, and the message names the primitive and the parameter (for example `xpair: w = 0.145 um is below 0.15 um, the kit's minimum`). No cell is created in that case.
+
+## Finger rows
+
+xpair and mirror draw one row of fingers on a shared diffusion. Fingers come in pairs around a shared drain, so sources sit at every pair boundary and at both ends. Three Metal2 tracks run along the row over the diffusion, with the sources in the middle. Gate bars with poly contacts sit above the diffusion (and below it for the second device of a pair), joined by Metal1 straps that reach their drain track through Via1 at both ends of the row. Dummy fingers at each end have their gates, sources and drains on the source net, so they are off.
+
+Lengths are in um on the 5 nm grid. Widths above 0.39 um on Metal2 get the 0.24 um wide-line spacing.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| type | n (sg13_lv_nmos) or p (sg13_lv_pmos) | n, p |
+| w | width of one finger | 1.02 to 20 um (the kit allows 0.15 um, the three tracks need 1.02 um) |
+| l | gate length | 0.13 to 10 um |
+| dummies | dummy fingers at each end | 1 to 4, default 2 |
+| ring | draw the guard ring | 0 or 1, default 1 |
+| ring_width | width of the ring | 0.3 um or more, default 0.5 um |
+
+With `ring 1` an NMOS row gets a p ring (substrate ties) and a PMOS row an n ring (well ties in NWell), 0.5 um clear of the row, and the ring is the `bulk` port. With `ring 0` there is no `bulk` port, and the caller must tie the substrate or well.
+
+### xpair
+
+Two devices A and B, cross-coupled: A drains to `d1` and is gated by `d2`, B the other way round. `fingers` is the number of fingers of each device, a multiple of 4 from 4 to 64, and the pairs of fingers go in ABBA groups, so both devices share a centroid. Ports: `d1`, `d2`, `s`, `bulk`.
+
+### mirror
+
+A diode-connected reference R and an output O. `fingers` is the reference's finger count (even, 2 to 16), and the output has `ratio` times as many (`ratio` a whole number from 1 to 100). The pairs are spread so that the row reads the same from both ends. That needs an even number of reference pairs or an even ratio, and other combinations are refused. Ports: `ref` (gate and reference drain), `out`, `s`, `bulk`.
+
+## guard_ring
+
+A closed ring of substrate ties (`type p`, p+ diffusion) or well ties (`type n`, n+ diffusion in NWell that reaches 0.24 um beyond the ring) around `box {x0 y0 x1 y1}` in um, with a contact ring 0.07 um inside both edges and Metal1 over the whole ring. `width` defaults to 0.5 um and must be at least 0.3 um. The port is `bulk` on Metal1.
+
+## Sample cells
+
+Every sample cell is in `signoff/vco.toml` and passes signoff's drc, lvs and pex.
+
+| Cell | Primitive and parameters | Use |
+|---|---|---|
+| prim_xpair_n | xpair n, w 10, l 0.13, 8 fingers, 2 dummies, p ring 0.5 um | core pair, 80 um each side |
+| prim_xpair_p | xpair p, w 5, l 0.2, 4 fingers, 1 dummy, n ring 0.8 um | second point |
+| prim_mirror_p | mirror p, w 4, l 0.5, reference 2 fingers, ratio 56, 2 dummies, n ring 0.5 um | core tail, 8 um to 448 um |
+| prim_mirror_n | mirror n, w 2, l 1, reference 4 fingers, ratio 3, 1 dummy, p ring 0.5 um | second point |
+
+The guard ring is proved inside these cells at both types and at widths of 0.5 and 0.8 um. A ring alone holds no device, so it has no sample cell of its own.
+
+## Core sizes
+
+The sample sizes follow the core section of the plan, and the design study may still change them. The figures below come from `study/core_sizing.sp` at slow_hot (ss, 125 C, 1.08 V, reference 45 uA).
+
+| Quantity | Value |
+|---|---|
+| Tail current (1:56 from 45 uA) | 2.49 mA at 0.54 V source-drain, 2.41 mA at 0.35 V, 2.28 mA at 0.25 V |
+| Pair Vgs at 1.26 mA per side | 0.543 V |
+| Pair gm, gds at 1.26 mA per side | 13.2 mS, 0.80 mS |
+
+At typical the tail gives 2.8 mA, and with the reference the core draws about 2.85 mA against the 4 mA row. By hand from the plan's tank figures, a 4 nH spiral at Q = 7 gives about 140 ohm per side at 1.72 GHz, so the small-signal loop gain at slow_hot is about 13.2 mS times 126 ohm (140 ohm in parallel with 1/gds), or 1.7, before varactor and buffer loss. The tank study must raise this margin, with a larger inductance or more tail current.
