@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
@@ -22,6 +24,7 @@ schematic: $(NETLISTS)
 
 build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/gds build/log
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.layout.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/log/$*.layout.log; exit 1; }
 

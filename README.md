@@ -15,7 +15,7 @@ The specification is `signoff/vco.limits.toml`. What is not met yet is listed in
 
 ## Set-up and use
 
-The machine needs Magic, xschem, netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the machine's `signoff` command. `.ci/run` installs make and Tcl from Debian where they are missing and stops with a message where another tool is missing.
+The machine needs Magic, xschem, netgen, KLayout, ngspice, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and the machine's `signoff` command, which is required for sign-off. `.ci/run` installs make and Tcl from Debian where they are missing and stops with a message where another tool is missing.
 
 ```
 make          # every layout (build/gds) and schematic netlist (build/schematic)
