@@ -13,7 +13,7 @@ LIBRARY := $(wildcard lib/beltank/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/schematic/%.spice)
 
-.PHONY: all layout schematic test unit signoff clean
+.PHONY: all layout schematic test unit signoff study clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -47,6 +47,13 @@ unit:
 
 signoff: all
 	signoff run signoff/vco.toml
+
+# ngspice finds the kit's models and OSDI devices through .spiceinit in its folder
+study:
+	@mkdir -p build/study
+	cp $(KIT)/ngspice/.spiceinit build/study/
+	cd build/study && ngspice -b $(CURDIR)/study/core_sizing.sp > core_sizing.log 2>&1
+	@grep -E '^(v\(gn\)|gm_ms|gds_ms|tail_)' build/study/core_sizing.log
 
 clean:
 	rm -rf build
