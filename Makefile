@@ -53,7 +53,8 @@ study:
 	@mkdir -p build/study
 	cp $(KIT)/ngspice/.spiceinit build/study/
 	cd build/study && ngspice -b $(CURDIR)/study/core_sizing.sp > core_sizing.log 2>&1
-	@grep -E '^(v\(gn\)|gm_ms|gds_ms|tail_)' build/study/core_sizing.log
+	@grep -E '^(v\(gn\)|gm_ms|gds_ms|tail_vsd_[0-9p]+_ma) += ' build/study/core_sizing.log | tee build/study/figures.txt
+	@test $$(wc -l < build/study/figures.txt) -eq 6 || { echo 'study: a figure is missing'; exit 1; }
 
 clean:
 	rm -rf build

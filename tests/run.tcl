@@ -92,13 +92,13 @@ test nets-xpair {shared drains alternate with sources under ABBA} {
 } {s s d1 s d2 s d2 s d1 s s}
 
 # TRACKS
-foreach {w width} {1020 200 1600 390 1650 390 2000 505 10000 2000} {
+foreach {w expected} {1020 200 1600 390 1650 390 2000 505 10000 2000} {
     test tracks-$w "three Metal2 tracks over a $w nm finger" {
         set width [beltank::tracks $w]
         set space [expr {($w - 3 * $width) / 2}]
         set need [expr {$width > 390 ? 240 : 210}]
         list $width [expr {$space >= $need}]
-    } [list $width 1]
+    } [list $expected 1]
 }
 
 # GUARD RING
@@ -108,8 +108,21 @@ test ring-outer {the ring grows the box by its width} {
 
 test ring-closed {the four diffusion sides tile the ring without gap or overlap} {
     set shapes [dict get [beltank::guard_ring_plan {type p box {0 0 10 5} width 0.5}] shapes]
-    expr {[area $shapes psd] == 11000 * 6000 - 10000 * 5000}
-} 1
+    set sides [lsearch -all -inline -index 0 $shapes psd]
+    set apart 1
+    set inside 1
+    foreach a $sides {
+        lassign $a - x0 y0 x1 y1
+        if {$x0 < -500 || $y0 < -500 || $x1 > 10500 || $y1 > 5500} {set inside 0}
+        if {$x0 >= 0 && $x1 <= 10000 && $y0 >= 0 && $y1 <= 5000} {set inside 0}
+        foreach b $sides {
+            if {$a eq $b} continue
+            lassign $b - u0 v0 u1 v1
+            if {$x0 < $u1 && $u0 < $x1 && $y0 < $v1 && $v0 < $y1} {set apart 0}
+        }
+    }
+    list [llength $sides] $apart $inside [expr {[area $shapes psd] == 11000 * 6000 - 10000 * 5000}]
+} {4 1 1 1}
 
 test ring-metal {Metal1 covers the ring exactly} {
     set shapes [dict get [beltank::guard_ring_plan {type n box {0 0 10 5} width 0.6}] shapes]
