@@ -90,10 +90,18 @@ proc varactor::value {text} {
     return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
 }
 
-# Every sg13_lv_nmos or sg13_lv_pmos instance whose drain is its source and whose gate
-# is elsewhere, as a dict of name, model, nodes, parameter text, the last physical line
-# of the instance and the line and columns of its gate.
+# The kit's resistors that bias a varactor's gate
+namespace eval varactor {
+    variable resistor_models {rppd rsil rhigh}
+}
+
+# Every sg13_lv_nmos or sg13_lv_pmos instance with drain and source on tune and its gate on
+# a resistor of the same subcircuit (an R element or one of the kit's resistors), as a dict
+# of name, model, nodes, parameter text, the last physical line of the instance and the
+# line and columns of its gate. The tied-off dummies of an extraction, with drain and source
+# on one rail, are not varactors.
 proc varactor::instances {text} {
+    variable resistor_models
     set lines [split $text \n]
 
     # statements as lists of physical lines
@@ -111,8 +119,11 @@ proc varactor::instances {text} {
         incr index
     }
 
-    set found {}
+    # each statement's words and tokens, with its subcircuit scope
+    set parsed {}
+    set scope 0
     set control 0
+    set resistors [dict create]
     foreach statement $statements {
         set tokens {}
         foreach physical $statement {
@@ -130,12 +141,38 @@ proc varactor::instances {text} {
         set head [string tolower [lindex $words 0]]
         if {$head eq ".control"} {set control 1}
         if {$head eq ".endc"} {set control 0}
-        if {$control || [llength $words] < 6 || ![string match x* $head]} continue
+        if {$control} continue
+        if {$head in {.subckt .ends}} {incr scope}
+        lappend parsed [list $scope $statement $tokens $words]
 
+        # resistor terminals: an R element's first two nodes, or an instance of the kit's
+        # resistors, whose model is the word before its first parameter
+        set terminals {}
+        if {[string match r* $head] && [llength $words] >= 3} {
+            set terminals [lrange $words 1 2]
+        } elseif {[string match x* $head]} {
+            set first [lsearch -glob $words *=*]
+            set model [string tolower [lindex $words [expr {$first < 0 ? "end" : $first - 1}]]]
+            if {$model in $resistor_models && [llength $words] >= 4} {
+                set terminals [lrange $words 1 2]
+            }
+        }
+        foreach node $terminals {
+            dict set resistors $scope [string tolower $node] 1
+        }
+    }
+
+    set found {}
+    foreach item $parsed {
+        lassign $item scope statement tokens words
+        set head [string tolower [lindex $words 0]]
+        if {[llength $words] < 6 || ![string match x* $head]} continue
         set model [string tolower [lindex $words 5]]
         if {$model ni {sg13_lv_nmos sg13_lv_pmos}} continue
         lassign [lrange $words 1 4] drain gate source bulk
-        if {![string equal -nocase $drain $source] || [string equal -nocase $gate $drain]} continue
+        if {![string equal -nocase $drain tune] || ![string equal -nocase $source tune]} continue
+        if {[string equal -nocase $gate tune]} continue
+        if {![dict exists $resistors $scope [string tolower $gate]]} continue
 
         lappend found [dict create name [lindex $words 0] model $model \
             drain $drain gate $gate source $source bulk $bulk \

@@ -12,9 +12,8 @@ KINDS = {
                   lambda v: {"w": v["w"] + "u", "s": v["s"] + "u", "d": v["d"] + "u", "nr_r": int(v["turns"])}),
     "rppd": (["w", "l"],
              lambda v: {"w": v["w"] + "u", "l": v["l"] + "u", "b": 0}),
-    "bondpad": (["size", "opening"],
-                lambda v: {"shape": "square", "stack": "nil", "diameter": v["size"] + "u",
-                           "passEncl": v["opening"] + "u"}),
+    "bondpad": (["size"],
+                lambda v: {"shape": "square", "stack": "nil", "diameter": v["size"] + "u"}),
 }
 
 

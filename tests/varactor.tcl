@@ -121,6 +121,10 @@ test varactor-netlist {three varactors get their resistor, the ordinary device i
     {XMv5 tune gn5_XMv5_rs tune vss sg13_lv_nmos w=1.5e-4 l=5e-7 ng=60 m=1}
     {Rrs_XMv5 gn5 gn5_XMv5_rs 3.714}
     {XM1 out gp3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1}
+    {XRb3 gp3 bias vss rppd w=0.5e-6 l=1.5e-6 m=1 b=0}
+    {XRb4 gp4 bias vss rppd}
+    {+ w=0.5e-6 l=1.5e-6 m=1 b=0}
+    {Rb5 gn5 bias 10k}
     {.ends}
     {}
 } \n]
@@ -141,7 +145,7 @@ test varactor-netlist-overdrive {the overdrive reaches every resistor} {
     format "Rrs_%s %s %s_%s_rs %.4g" $name $gate $gate $name [dict get [varactor::series_r 150u 0.5u 60 0.1] total]
 }]
 
-set pmos "XMp tune gp tune vdd sg13_lv_pmos w=150u l=0.5u ng=60 m=1"
+set pmos "XMp tune gp tune vdd sg13_lv_pmos w=150u l=0.5u ng=60 m=1\nXRb gp bias vdd rppd w=0.5e-6 l=1.5e-6 m=1 b=0"
 test varactor-pmos {a pmos varactor takes the pmos constants} {
     lindex [split [varactor::insert_series $pmos] \n] 1
 } [format "Rrs_XMp gp gp_XMp_rs %.4g" [dict get [varactor::series_r 150u 0.5u 60 0.2 sg13_lv_pmos] total]]
@@ -151,12 +155,17 @@ test varactor-multiplier {m = 2 halves the resistor} {
 } [format "Rrs_XMp gp gp_XMp_rs %.4g" [expr {[dict get [varactor::series_r 150u 0.5u 60 0.2 sg13_lv_pmos] total] / 2}]]
 
 foreach {name text} {
-    ordinary   "XM1 d g s vss sg13_lv_nmos w=10u l=0.13u"
-    shorted    "XMd tune tune tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1"
-    thick      "XMh tune g tune vss sg13_hv_nmos w=150u l=0.5u ng=60 m=1"
-    comment    "*XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1"
-    control    ".control\nXMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\n.endc"
+    ordinary   "XM1 d g s vss sg13_lv_nmos w=10u l=0.13u\nRb g bias 10k"
+    shorted    "XMd tune tune tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\nRb tune bias 10k"
+    thick      "XMh tune g tune vss sg13_hv_nmos w=150u l=0.5u ng=60 m=1\nRb g bias 10k"
+    comment    "*XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\nRb g bias 10k"
+    control    ".control\nXMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\n.endc\nRb g bias 10k"
     empty      ""
+    no-resistor "XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\nXM2 g out vss vss sg13_lv_nmos w=1u l=0.13u"
+    rail       "XMv1 vss g vss vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\nRb g bias 10k"
+    dummy      "X7 vddb vddb vddb vddb sg13_lv_pmos w=5u l=0.5u\nX8 vss vss vss vss sg13_lv_nmos w=5u l=0.3u"
+    other-cell ".subckt a tune g\nXMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\n.ends\n.subckt b g\nRb g bias 10k\n.ends"
+    other-part "XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=1\nXc g bias cap_cmim w=5e-6 l=5e-6"
 } {
     test varactor-none-$name "no varactor in: $text" {
         list [varactor::count $text] [expr {[varactor::insert_series $text] eq $text}]
@@ -164,12 +173,12 @@ foreach {name text} {
 }
 
 foreach {name text expected} {
-    missing-w       "XMv1 tune g tune vss sg13_lv_nmos\n+ l=0.5u ng=60"        {XMv1: w is missing}
-    garbled-w       "XMv1 tune g tune vss sg13_lv_nmos w=15O0u l=0.5u ng=60"   {XMv1: w = '15O0u' is not a number}
-    garbled-next    "XMv1 tune g tune vss sg13_lv_nmos w=150u\n+ l=0.5u ng=6O"  {XMv1: ng = '6O' is not a number}
-    expression      "XMv1 tune g tune vss sg13_lv_nmos w={wv} l=0.5u ng=60"    {XMv1: w = '{wv}' is not a number}
-    multiplier      "XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=0" {XMv1: m = 0.0 must be a whole number*}
-    narrow          "XMv1 tune g tune vss sg13_lv_nmos w=1u l=0.5u ng=60"      {XMv1: finger width*}
+    missing-w       "XMv1 tune g tune vss sg13_lv_nmos\n+ l=0.5u ng=60\nRb g bias 10k"        {XMv1: w is missing}
+    garbled-w       "XMv1 tune g tune vss sg13_lv_nmos w=15O0u l=0.5u ng=60\nRb g bias 10k"   {XMv1: w = '15O0u' is not a number}
+    garbled-next    "XMv1 tune g tune vss sg13_lv_nmos w=150u\n+ l=0.5u ng=6O\nRb g bias 10k"  {XMv1: ng = '6O' is not a number}
+    expression      "XMv1 tune g tune vss sg13_lv_nmos w={wv} l=0.5u ng=60\nRb g bias 10k"    {XMv1: w = '{wv}' is not a number}
+    multiplier      "XMv1 tune g tune vss sg13_lv_nmos w=150u l=0.5u ng=60 m=0\nRb g bias 10k" {XMv1: m = 0.0 must be a whole number*}
+    narrow          "XMv1 tune g tune vss sg13_lv_nmos w=1u l=0.5u ng=60\nRb g bias 10k"      {XMv1: finger width*}
 } {
     test varactor-netlist-$name "refused: $text" {
         set message [varactor_refusal {varactor::insert_series $text}]
@@ -180,8 +189,8 @@ foreach {name text expected} {
 # One finger repeated 68 times, as Magic's extraction writes it, carries the same
 # resistance as one device of 68 fingers: each finger's R divided by 68 either way.
 test varactor-extracted-form {w of one finger with M and no ng equals the merged device} {
-    set merged [varactor::insert_series "XMv1 tune g tune vss sg13_lv_nmos w=170u l=0.5u ng=68"]
-    set repeated [varactor::insert_series "X8 tune g tune vss sg13_lv_nmos ad=0.475p w=2.5u l=0.5u M=68"]
+    set merged [varactor::insert_series "XMv1 tune g tune vss sg13_lv_nmos w=170u l=0.5u ng=68\nX0 g tap0 vss rppd l=1.5u w=0.5u"]
+    set repeated [varactor::insert_series "X8 tune g tune vss sg13_lv_nmos ad=0.475p w=2.5u l=0.5u M=68\nX0 g tap0 vss rppd l=1.5u w=0.5u"]
     list [lindex [lsearch -inline -regexp [split $merged \n] {^Rrs_}] 3] \
         [lindex [lsearch -inline -regexp [split $repeated \n] {^Rrs_}] 3]
 } [list 3.277 3.277]

@@ -24,33 +24,9 @@ proc varray_refusal {params} {
     return "no error"
 }
 
-# The parameters that layout/NAME.tcl passes to varactor_array. The script runs in an
-# interpreter of its own, in which the drawing call only records its arguments.
+# The parameters that layout/NAME.tcl passes to varactor_array
 proc varray_sample {name} {
-    set child [interp create]
-    $child eval [list lappend auto_path [file join $::root lib]]
-    $child eval {
-        package require beltank
-        set ::drawn {}
-        proc beltank::varactor_array {cell params args} {
-            lappend ::drawn $cell $params
-        }
-        proc gds {args} {}
-        proc quit {args} {}
-    }
-    set here [pwd]
-    cd $::root
-    set status [catch {$child eval [list source [file join layout $name.tcl]]} message]
-    cd $here
-    set drawn [$child eval {set ::drawn}]
-    interp delete $child
-    if {$status} {
-        error "layout/$name.tcl: $message"
-    }
-    if {[llength $drawn] != 2 || [lindex $drawn 0] ne $name} {
-        error "layout/$name.tcl does not draw exactly one varactor_array named $name"
-    }
-    return [lindex $drawn 1]
+    lindex [layout_sample $name varactor_array] 1
 }
 
 # GEOMETRY HELPERS
@@ -214,6 +190,234 @@ proc varray_resistor_clearance {plan table} {
     return $clearance
 }
 
+# box of a shape or net label
+proc varray_box {item} {
+    if {[llength $item] < 5} {
+        error "garbled shape '$item'"
+    }
+    set box [lrange $item end-3 end]
+    foreach value $box {
+        if {![string is entier -strict $value]} {
+            error "garbled shape '$item'"
+        }
+    }
+    lassign $box x0 y0 x1 y1
+    if {$x0 >= $x1 || $y0 >= $y1} {
+        error "garbled shape '$item'"
+    }
+    return $box
+}
+
+# Euclidean space between two boxes, 0 where they overlap or touch
+proc varray_space {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    set dx [expr {max(0, $u0 - $x1, $x0 - $u1)}]
+    set dy [expr {max(0, $v0 - $y1, $y0 - $v1)}]
+    expr {hypot($dx, $dy)}
+}
+
+proc varray_overlap {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    expr {$x0 < $u1 && $u0 < $x1 && $y0 < $v1 && $v0 < $y1}
+}
+
+# Boxes joined by overlap, a shared edge or a shared corner, one list of boxes a group.
+proc varray_groups {shapes} {
+    if {[llength $shapes] == 0} {
+        error "no shapes to group"
+    }
+    set boxes [lmap shape $shapes {varray_box $shape}]
+    set free [dict create]
+    for {set i 0} {$i < [llength $boxes]} {incr i} {
+        dict set free $i 1
+    }
+    set groups {}
+    while {[dict size $free] > 0} {
+        set queue [lindex [dict keys $free] 0]
+        dict unset free $queue
+        set members {}
+        while {[llength $queue] > 0} {
+            set queue [lassign $queue i]
+            set box [lindex $boxes $i]
+            lappend members $box
+            foreach j [dict keys $free] {
+                if {[varray_space $box [lindex $boxes $j]] == 0} {
+                    dict unset free $j
+                    lappend queue $j
+                }
+            }
+        }
+        lappend groups $members
+    }
+    return $groups
+}
+
+# Metal1 pads of the rppd PCell at each placed resistor, which the plan does not hold.
+proc varray_rppd_pads {plan table {ends {low high}}} {
+    set pads {}
+    foreach resistor [dict get $plan resistors] {
+        lassign $resistor name x y
+        if {![dict exists $table $name]} {
+            error "no resistor '$name' in the table"
+        }
+        set w [expr {int(round([dict get $table $name w] * 1000))}]
+        set l [expr {int(round([dict get $table $name l] * 1000))}]
+        set boxes [beltank::varactor::resistor_pads $w $l]
+        foreach end $ends {
+            lassign [dict get $boxes $end] a b c d
+            lappend pads [list m1 [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]]
+        }
+    }
+    return $pads
+}
+
+# For the Metal2 group under a gate net's label: how many taps' Metal2 pads (the Metal2 over
+# an rppd's lower pad) it holds, and how many Metal2 shapes of other groups lie within
+# 0.24 um of it.
+proc varray_gate_clash {plan net table} {
+    set label [lsearch -inline -exact -index 0 [dict get $plan nets] $net]
+    if {$label eq ""} {
+        error "no net $net in the plan"
+    }
+    set label [varray_box $label]
+    set gate {}
+    set others {}
+    foreach group [varray_groups [varray_layer $plan m2]] {
+        set under 0
+        foreach box $group {
+            if {[varray_overlap $box $label]} {set under 1}
+        }
+        if {$under} {
+            lappend gate {*}$group
+        } else {
+            lappend others {*}$group
+        }
+    }
+    if {[llength $gate] == 0} {
+        error "no Metal2 under the label of $net"
+    }
+    set taps {}
+    foreach pad [varray_rppd_pads $plan $table low] {
+        foreach box [concat $gate $others] {
+            if {[varray_overlap $box [varray_box $pad]]} {lappend taps $box}
+        }
+    }
+    if {[llength $taps] == 0} {
+        error "no Metal2 over a tap's rppd pad"
+    }
+    set held 0
+    foreach tap $taps {
+        if {$tap in $gate} {incr held}
+    }
+    set near 0
+    foreach other $others {
+        foreach box $gate {
+            if {[varray_space $box $other] < 240} {
+                incr near
+                break
+            }
+        }
+    }
+    list $held $near
+}
+
+# The plan with the gate net's Metal2 neck, which starts under the label's inner end,
+# widened back to the height of its track.
+proc varray_old_track {plan net} {
+    lassign [varray_box [lsearch -inline -exact -index 0 [dict get $plan nets] $net]] x0 y0 x1 y1
+    set shapes {}
+    set widened 0
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer a b c d
+        if {$layer eq "m2" && ($a == $x0 || $c == $x1) && $b > $y0 && $d < $y1} {
+            set shape [list m2 $a $y0 $c $y1]
+            incr widened
+        }
+        lappend shapes $shape
+    }
+    if {$widened == 0} {
+        error "no neck on the track of $net"
+    }
+    dict set plan shapes $shapes
+}
+
+# DOCUMENT HELPERS
+proc varray_doc_text {name} {
+    set channel [open [file join $::root doc $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Rows of the first table under a Markdown heading, each a list of its cells, without the
+# header and rule rows. Fenced code is skipped.
+proc varray_doc_table {text heading} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines $heading]
+    if {$start < 0} {
+        error "no heading '$heading'"
+    }
+    set table {}
+    set fenced 0
+    foreach line [lrange $lines $start+1 end] {
+        set line [string trim $line]
+        if {[string match "```*" $line]} {
+            set fenced [expr {!$fenced}]
+            continue
+        }
+        if {$fenced} continue
+        if {[string match "|*|" $line]} {
+            lappend table $line
+        } elseif {[llength $table] > 0 || [string match "#*" $line]} {
+            break
+        }
+    }
+    if {[llength $table] < 3 || ![regexp {^[|: -]+$} [lindex $table 1]]} {
+        error "no table under '$heading'"
+    }
+    lmap line [lrange $table 2 end] {
+        lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}
+    }
+}
+
+# Parameter and documented default of each row whose range names one.
+proc varray_doc_defaults {rows} {
+    set defaults [dict create]
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "row '$row' must have three cells"
+        }
+        lassign $row key meaning range
+        if {[regexp {default ([0-9]+(\.[0-9]+)?)( um)?$} $range - value]} {
+            dict set defaults $key $value
+        }
+    }
+    if {[dict size $defaults] == 0} {
+        error "no row names a default"
+    }
+    return $defaults
+}
+
+# The one area in um2 that a table cell gives.
+proc varray_doc_area {cell} {
+    set figures [regexp -all -inline {(?:^|[ (])([0-9]+(?:\.[0-9]+)?) um2} $cell]
+    if {[llength $figures] != 2} {
+        error "no single area in '$cell'"
+    }
+    lindex $figures 1
+}
+
+# 1 if the area of a width by height in nm, rounded as the figure is, gives the figure
+proc varray_area_matches {figure width height} {
+    if {![regexp {^[0-9]+(\.([0-9]+))?$} $figure - - decimals]} {
+        error "garbled area '$figure'"
+    }
+    set area [format %.[string length $decimals]f [expr {double($width) * $height / 1e6}]]
+    expr {$area eq $figure}
+}
+
 # PARAMETER ERRORS
 set varray_cases {
     unknown-key       colour     {resistors table segments {{8 10 rb_large}} colour red}
@@ -230,6 +434,10 @@ set varray_cases {
         {varactor_array: segments must list 1 to 4 segments*}
     segments-garbled  segments   {resistors table segments "\{8 10 rb_large"}
         {varactor_array: segments must list 1 to 4 segments*}
+    antenna-75        segments   {resistors table segments {{26 75 rb_large}}}
+        {varactor_array: segments {26 75.000 rb_large}: the gate's TopMetal1 is 184.6 times its area, above the 180 *(Ant.b)*}
+    antenna-40        segments   {resistors table segments {{8 40 rb_large}}}
+        {varactor_array: segments {8 40.000 rb_large}: the gate's TopMetal1 is 180.* times its area*}
     segment-pair      segments   {resistors table segments {{8 10 rb_large} {8 10}}}
         {varactor_array: segments entry 1 '8 10' must be {fingers cap resistor}}
     fingers-odd       fingers    {resistors table segments {{7 10 rb_large}}}
@@ -272,6 +480,12 @@ set varray_cases {
         {varactor_array: dummies = 5 is above 4}
     ring-width        ring_width {resistors table segments {{8 10 rb_large}} ring_width 0.295}
         {varactor_array: ring_width = 0.295 um is below 0.3 um*}
+    ring-width-high   ring_width {resistors table segments {{8 10 rb_large}} ring_width 2.005}
+        {varactor_array: ring_width = 2.005 um is above 2.000 um}
+    resistor-wide     resistors  {resistors {rb_a {w 5.005 l 1.5}} segments {{8 10 rb_a}}}
+        {varactor_array: resistors w = 5.005 um is above 5* um, for rb_a}
+    resistor-long     resistors  {resistors {rb_a {w 0.5 l 50.005}} segments {{8 10 rb_a}}}
+        {varactor_array: resistors l = 50.005 um is above 50* um, for rb_a}
 }
 foreach {name key params pattern} $varray_cases {
     test varray-param-$name "refused with the key $key: $params" {
@@ -287,7 +501,8 @@ set varray_accepted {
     fingers-min  {resistors table segments {{2 10 rb_large}}}
     fingers-max  {resistors table segments {{200 10 rb_large}}}
     cap-min      {resistors table segments {{8 5 rb_large}}}
-    cap-max      {resistors table segments {{8 75 rb_large}}}
+    cap-max      {resistors table segments {{28 75 rb_large}}}
+    antenna      {resistors table segments {{10 40 rb_large}}}
     segments-max {resistors table segments {{2 5 rb_large} {2 5 rb_small} {2 5 rb_small} {2 5 rb_large}}}
     finger-row   {resistors table segments {{8 10 rb_large}} finger 1.02}
     finger-high  {resistors table segments {{8 10 rb_large}} finger 10}
@@ -296,6 +511,8 @@ set varray_accepted {
     dummies-max  {resistors table segments {{8 10 rb_large}} dummies 4}
     resistor-min {resistors {rb_a {w 0.5 l 0.5}} segments {{8 10 rb_a}}}
     ring-width   {resistors table segments {{8 10 rb_large}} ring_width 0.3}
+    ring-width-max {resistors table segments {{8 10 rb_large}} ring_width 2}
+    resistor-max {resistors {rb_a {w 5 l 50}} segments {{8 10 rb_a}}}
 }
 foreach {name params} $varray_accepted {
     test varray-limit-$name "accepted: $params" {
@@ -388,8 +605,8 @@ test varray-second-geometry {the second sample is mirrored, with its rows and sq
 
 # SMALLEST CAPACITOR AND WIDEST RESISTOR IN BOTH ORDERS
 foreach {name segments} {
-    large-first {{8 40 rb_large} {8 23 rb_small}}
-    small-first {{8 23 rb_small} {8 40 rb_large}}
+    large-first {{16 40 rb_large} {8 23 rb_small}}
+    small-first {{8 23 rb_small} {16 40 rb_large}}
 } {
     test varray-bus-$name "the tank bus takes the smaller capacitor: $segments" {
         set plan [varray_plan [list resistors table segments $segments]]
@@ -414,6 +631,30 @@ foreach {name segments} {
     } {3000 {4 4} 0}
 }
 
+# GATE AND TAP ON METAL2
+# A wide finger's gate track and the shortest rppd put the tap's pad right under the track.
+set varray_short {r {w 0.5 l 0.5}}
+foreach finger {10 2.5 1.02} {
+    test varray-gate-apart-$finger "finger $finger, one segment on a 0.5 um by 0.5 um rppd: each gate's Metal2 holds no tap pad and keeps 0.24 um to other Metal2" {
+        set plan [varray_plan [list resistors $varray_short finger $finger l 0.5 segments {{2 5 r}}]]
+        lmap net {gp0 gn0} {varray_gate_clash $plan $net $varray_short}
+    } {{0 0} {0 0}}
+}
+
+test varray-gate-apart-sample {layout/prim_varactor_array.tcl: each of the eight gates' Metal2 holds no tap pad and keeps 0.24 um to other Metal2} {
+    set params [varray_sample prim_varactor_array]
+    set plan [varray_plan $params]
+    lsort -unique [lmap net [dict get $plan nets] {
+        varray_gate_clash $plan [lindex $net 0] [dict get $params resistors]
+    }]
+} {{0 0}}
+
+test varray-check-gate-old-track {with the old full-width track at finger 10 the gate holds the tap pad} {
+    set plan [varray_plan [list resistors $varray_short finger 10 l 0.5 segments {{2 5 r}}]]
+    set plan [varray_old_track [varray_old_track $plan gp0] gn0]
+    lmap net {gp0 gn0} {expr {[lindex [varray_gate_clash $plan $net $varray_short] 0] > 0}}
+} {1 1}
+
 # CHECKS OF THE CHECKS
 test varray-check-mirror {a lone shape is found, and an empty plan fails} {
     set plan [varray_plan {resistors table segments {{8 10 rb_large}}}]
@@ -427,14 +668,79 @@ test varray-check-missing {a plan without MIM or TopMetal2 fails its checks} {
     list [catch {varray_mims $plan}] [catch {varray_widest_m7 $plan}]
 } {1 1}
 
+test varray-check-groups {a shared edge or corner joins, 5 nm apart does not, an empty or inverted shape fails} {
+    list [llength [varray_groups {{m2 0 0 10 10} {m2 10 0 20 10} {m2 20 10 30 20}}]] \
+        [llength [varray_groups {{m2 0 0 10 10} {m2 15 0 20 10}}]] \
+        [catch {varray_groups {}}] [catch {varray_groups {{m2 10 0 0 10}}}]
+} {1 2 1 1}
+
+test varray-check-space {space across an edge and across a corner} {
+    list [varray_space {0 0 10 10} {13 0 20 10}] [varray_space {0 0 10 10} {13 14 20 20}] \
+        [varray_space {0 0 10 10} {10 10 20 20}]
+} {3.0 5.0 0.0}
+
+# A gate track and the Metal2 over the lower pad of an rppd whose body has its lower left
+# corner at (1300, 600).
+proc varray_clash_plan {tap_x0} {
+    dict create nets {{gp0 m2 0 0 300 1000}} resistors {{r 1300 600}} \
+        shapes [list {m2 0 0 1000 1000} [list m2 $tap_x0 0 [expr {$tap_x0 + 600}] 600]]
+}
+
+test varray-check-clash {a tap pad 0.24 um from the gate passes, 0.235 um is near, touching is held} {
+    set table {r {w 0.5 l 0.5}}
+    lmap x0 {1240 1235 1000} {varray_gate_clash [varray_clash_plan $x0] gp0 $table}
+} {{0 0} {0 1} {1 0}}
+
+test varray-check-clash-missing {no such net, no Metal2, no tap pad or no resistor in the table fails} {
+    set table {r {w 0.5 l 0.5}}
+    set plan [varray_clash_plan 1240]
+    list [catch {varray_gate_clash $plan gn0 $table}] \
+        [catch {varray_gate_clash [dict replace $plan shapes {{m1 0 0 5 5}}] gp0 $table}] \
+        [catch {varray_gate_clash [dict replace $plan resistors {{r 9000 600}}] gp0 $table}] \
+        [catch {varray_gate_clash $plan gp0 {q {w 0.5 l 0.5}}}] \
+        [catch {varray_old_track $plan gp0}]
+} {1 1 1 1 1}
+
+test varray-check-doc-table {a table under its heading is read, a missing heading or table fails} {
+    set text "# A\n\n## B\n\n```\n| not | a | table |\n```\n\n| k | v |\n|---|---|\n| a | 1 |\n| b | 2 |\n\n| x | y |\n"
+    list [varray_doc_table $text "## B"] [catch {varray_doc_table $text "## C"}] \
+        [catch {varray_doc_table "## B\n\ntext\n\n## C\n\n| k | v |\n|---|---|\n| a | 1 |\n" "## B"}] \
+        [catch {varray_doc_table "## B\n\n| k | v |\n| a | 1 |\n" "## B"}]
+} {{{a 1} {b 2}} 1 1 1}
+
+test varray-check-doc-defaults {defaults with and without a unit are read, a row without one is passed over} {
+    list [varray_doc_defaults {{finger w {1.02 to 10 um, default 2.5 um}} {dummies d {1 to 4, default 1}} {segments s {1 to 4}}}] \
+        [catch {varray_doc_defaults {{segments s {1 to 4}}}}] [catch {varray_doc_defaults {{finger {default 2.5}}}}] \
+        [catch {varray_doc_defaults {}}]
+} {{finger 2.5 dummies 1} 1 1 1}
+
+test varray-check-doc-area {one area is read from a cell, none or two fail} {
+    list [varray_doc_area {the tank study's banks, 26546 um2}] [varray_doc_area {4438.2 um2}] \
+        [catch {varray_doc_area {second point}}] [catch {varray_doc_area {12 um2 and 13 um2}}] \
+        [catch {varray_doc_area {x4438.2 um2}}]
+} {26546 4438.2 1 1 1}
+
+test varray-check-area-matches {4680.49 um2 reads as 4680 and 4680.51 um2 does not, at one decimal 4680.5 both} {
+    list [varray_area_matches 4680 1000 4680490] [varray_area_matches 4680 1000 4680510] \
+        [varray_area_matches 4680.5 1000 4680490] [varray_area_matches 4680.5 1000 4680510] \
+        [catch {varray_area_matches 4680.x 1000 1000}] [catch {varray_area_matches {} 1000 1000}]
+} {1 0 1 1 1 1}
+
 test varray-check-sample {a layout script that is missing or draws no varactor_array fails} {
     list [catch {varray_sample prim_none}] [catch {varray_sample prim_xpair_n}]
 } {1 1}
 
 # RESISTOR TABLE
-test varray-table-good {the project's table reads as rb_large and rb_small} {
-    varray_table
-} {rb_large {w 0.5 l 1.5} rb_small {w 0.5 l 4.6}}
+# The table gains rows as samples are added, so only the two rows of the study are pinned.
+test varray-table-good {the project's table reads rb_large and rb_small, each with w and l} {
+    set table [varray_table]
+    list [dict get $table rb_large] [dict get $table rb_small] \
+        [lsort -unique [lmap {name entry} $table {dict keys $entry}]]
+} {{w 0.5 l 1.5} {w 0.5 l 4.6} {{w l}}}
+
+test varray-table-limits {w and l of 0.5 um, w of 5 um and l of 50 um are read} {
+    beltank::resistor_table [file join $root tests cases resistors_limits.txt]
+} {rb_min {w 0.5 l 0.5} rb_max {w 5 l 50}}
 
 test varray-table-missing {a missing table fails} {
     set path [file join $root tests cases resistors_none.txt]
@@ -447,8 +753,10 @@ foreach {name expected} {
     garbled  {line 1 needs name w l, got 'rb_a 0.5 \{1.5'}
     bad_name {line 1 has a bad or repeated name 'Rb_a'}
     repeated {line 2 has a bad or repeated name 'rb_a'}
-    narrow   {line 1: w = '0.495' must be a number of at least 0.5 um}
-    text     {line 1: l = 'long' must be a number of at least 0.5 um}
+    narrow   {line 1: w = '0.495' must be a number from 0.5 to 5 um}
+    wide     {line 1: w = '5.005' must be a number from 0.5 to 5 um}
+    long     {line 1: l = '50.005' must be a number from 0.5 to 50 um}
+    text     {line 1: l = 'long' must be a number from 0.5 to 50 um}
     empty    {holds no resistor}
 } {
     test varray-table-[string map {_ -} $name] "tests/cases/resistors_$name.txt fails" {
@@ -465,12 +773,31 @@ foreach {name expected} {
 # The tank bus is as wide as the segments' own TopMetal2, at most 28 um, whatever the
 # capacitors.
 test varray-slits-75 {with 75 um capacitors no TopMetal2 is wider than 28 um} {
-    varray_widest_m7 [varray_plan {resistors table segments {{8 75 rb_large}}}]
+    varray_widest_m7 [varray_plan {resistors table segments {{28 75 rb_large}}}]
 } {28000 28000}
 
 test varray-resistor-entry {a resistors entry without l is refused as a parameter} {
     lrange [lindex [varray_refusal {resistors {rb_a {w 0.5}} segments {{8 10 rb_a}}}] 0] 0 2
 } {BELTANK PARAM varactor_array}
+
+# DOCUMENTED DEFAULTS
+test varray-doc-defaults {doc/primitives.md gives each default of varactor_array as the code has it} {
+    set documented [varray_doc_defaults [varray_doc_table [varray_doc_text primitives.md] "## varactor_array"]]
+    set differences {}
+    dict for {key value} $beltank::varactor_defaults {
+        if {![dict exists $documented $key]} {
+            lappend differences "$key $value not documented"
+        } elseif {[dict get $documented $key] != $value} {
+            lappend differences "$key [dict get $documented $key] documented, $value in the code"
+        }
+    }
+    dict for {key value} $documented {
+        if {![dict exists $beltank::varactor_defaults $key]} {
+            lappend differences "$key documented with default $value, none in the code"
+        }
+    }
+    set differences
+} {}
 
 # EXTRACTED FINGERS
 foreach {name line expected} {
@@ -512,20 +839,63 @@ test tank-ports {the tank's ports and its gate nets} {
     list [lsort [dict keys [dict get $plan ports]]] [lsort [lmap net [dict get $plan nets] {lindex $net 0}]]
 } {{ct tankn tankp tap0 tap1 tune vss} {gn0 gn1 gp0 gp1}}
 
+# the fixed capacitor is the lowest MIM of the plan
+proc tank_fixed {plan} {
+    set lowest ""
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] eq "mimcap" && ($lowest eq "" || [lindex $shape 2] < [lindex $lowest 2])} {
+            set lowest $shape
+        }
+    }
+    return [lrange $lowest 1 end]
+}
+
 test tank-fixed {the fixed capacitor's MIM is the requested square} {
+    lassign [tank_fixed [beltank::tank_plan [tank_params 25.2]]] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} {25200 25200}
+
+# The centre lane between the tank buses holds no Metal5 or TopMetal2 at or below the
+# array's bottom, for the tap, tune and centre-tap lines of the cell above; both buses end
+# at the bridge's lower edge, the tank's lowest shape.
+foreach fixed {5 25.2 75} {
+    test tank-lane-$fixed "a $fixed um fixed capacitor leaves the lane free and the buses end at the bottom" -body {
+        set plan [beltank::tank_plan [tank_params $fixed]]
+        lassign [tank_fixed $plan] - - - fy1
+        set bottom [tcl::mathfunc::min {*}[lmap shape [dict get $plan shapes] {lindex $shape 2}]]
+        set ends [lsort -real -index 0 [lmap shape [dict get $plan shapes] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer ne "m7" || $y0 != $bottom} continue
+            list $x0 $x1
+        }]]
+        lassign $ends left right
+        set lane0 [lindex $left 1]
+        set lane1 [lindex $right 0]
+        set in_lane 0
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer in {m5 m7} && $y0 < $fy1 && $x1 > $lane0 && $x0 < $lane1} {incr in_lane}
+        }
+        list [llength $ends] [expr {$lane0 == -$lane1 && $lane1 > 0}] $in_lane
+    } -result {2 1 0}
+}
+
+test tank-bridge {the bottom plate's bridge crosses the lane on TopMetal1 and ends under the tankn bus} {
     set plan [beltank::tank_plan [tank_params 25.2]]
-    set sides {}
+    set bottom [tcl::mathfunc::min {*}[lmap shape [dict get $plan shapes] {lindex $shape 2}]]
+    set bridges {}
     foreach shape [dict get $plan shapes] {
         lassign $shape layer x0 y0 x1 y1
-        if {$layer eq "mimcap" && $x0 == -$x1} {lappend sides [expr {$x1 - $x0}] [expr {$y1 - $y0}]}
+        if {$layer eq "m6" && $y0 == $bottom} {lappend bridges $shape}
+        if {$layer eq "m7" && $y0 == $bottom && $x0 > 0} {set tankn [list $x0 $x1]}
     }
-    set sides
-} {25200 25200}
+    lassign [lindex $bridges 0] - x0 - x1 -
+    list [llength $bridges] [expr {$x0 < 0}] [expr {$x1 == [lindex $tankn 1]}]
+} {1 1 1}
 
 foreach {name fixed pattern} {
     small  4.995 {tank: fixed = 4.995 um is below 5 um*}
     large  75.005 {tank: fixed = 75.005 um is above 75 um*}
-    lift   44    {tank: fixed = 44.000 um puts the bottom plate's lift outside the tankn bus}
 } {
     test tank-refused-$name "fixed $fixed refused" -body {
         beltank::tank_plan [tank_params $fixed]

@@ -7,16 +7,16 @@ E {}
 T {Analog pad: shielded RF pad with a dantenna to vss and a dpantenna to vdd} -160 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/dantenna.sym} 0 0 0 0 {name=D1
 model=dantenna
-l=3u
-w=3u
+l=1.1u
+w=40u
 spiceprefix=X
 }
 C {lab_pin.sym} 0 -30 0 1 {name=p1 sig_type=std_logic lab=pad}
 C {lab_pin.sym} 0 30 0 1 {name=p2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/dpantenna.sym} 200 0 0 0 {name=D2
 model=dpantenna
-l=3u
-w=3u
+l=1.1u
+w=40u
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -30 0 1 {name=p3 sig_type=std_logic lab=vdd}

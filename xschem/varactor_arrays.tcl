@@ -18,6 +18,12 @@ set samples {
             {16 12 0.5 1.5}
         }
     }
+    prim_varactor_array_3 {
+        finger 10 l 0.5 segments {
+            {2 5 0.5 0.5}
+            {8 75 5 50}
+        }
+    }
     prim_tank {
         finger 2.5 l 0.5 segments {
             {68 40 0.5 1.5}

@@ -7,8 +7,8 @@
 namespace eval beltank::tank {
     variable gap 3000           ;# spiral ring to array, array to fixed capacitor
     variable enclosure 500      ;# metal around a TopVia1 or TopVia2 field
-    variable island 6000        ;# TopMetal1 pad that lifts the bottom plate to tankn
-    variable clear 2000         ;# that pad to the top plate (TopMetal1 space 1.64 um)
+    variable island 6000        ;# TopMetal1 bridge that lifts the bottom plate to tankn
+    variable clear 2000         ;# that bridge to the top plate (TopMetal1 space 1.64 um)
 }
 
 proc beltank::tank_plan {params} {
@@ -63,30 +63,30 @@ proc beltank::tank_plan {params} {
         lappend shapes [list m1 $x [expr {$top - 500}] $x1 [expr {$ring_y0 - $ring_width / 2}]]
     }
 
-    # FIXED CAPACITOR, its top plate under the tankp bus and its bottom plate lifted to tankn
-    set half [expr {$fixed / 2}]
+    # FIXED CAPACITOR left of the centre lane, its top plate under the tankp bus. Its bottom
+    # plate's tab, under the MIM, lifts to a TopMetal1 bridge that crosses the lane to the
+    # tankn bus, so that Metal5 and TopMetal2 stay free in the lane for the lines that a
+    # cell above the tank runs down it. Both buses end at the bridge's lower edge.
+    set m1 [expr {$p1 - $plate}]
+    set m0 [expr {$m1 - $fixed}]
     set c1 [expr {$bottom - $gap - $plate}]
     set c0 [expr {$c1 - $fixed}]
-    set lift0 [expr {$half + $clear}]
-    set lift1 [expr {$lift0 + $island}]
-    lappend shapes [list m5 [expr {-$half - $plate}] [expr {$c0 - $plate}] [expr {$lift1 + $enclosure}] [expr {$c1 + $plate}]]
-    lappend shapes [list mimcap -$half $c0 $half $c1]
-    lappend shapes [list mimcc [expr {-$half + $vmim}] [expr {$c0 + $vmim}] [expr {$half - $vmim}] [expr {$c1 - $vmim}]]
-    lappend shapes [list m6 -$half $c0 $half $c1]
-    set pv1 [expr {min($p1, $half) - $enclosure}]
-    set pv0 [expr {max($p0, -$half) + $enclosure}]
-    if {$pv1 - $pv0 < 900} {
-        fail tank fixed "= [um $fixed] um leaves no room for TopVia2 under the tankp bus"
-    }
-    lappend shapes [list m7 $p0 [expr {$c0 + $enclosure}] $p1 [expr {$bottom + 100}]]
+    # the MIM's inner edge lies under the bus, so TopVia2 always has the bus's width or the
+    # MIM's, whichever is less, less the enclosures: at least 4 um from a 5 um MIM
+    set pv1 [expr {$m1 - $enclosure}]
+    set pv0 [expr {max($p0, $m0) + $enclosure}]
+    set bridge1 [expr {$c0 - $clear}]
+    set bridge0 [expr {$bridge1 - $island}]
+    lappend shapes [list m5 [expr {$m0 - $plate}] $bridge0 [expr {$m1 + $plate}] [expr {$c1 + $plate}]]
+    lappend shapes [list mimcap $m0 $c0 $m1 $c1]
+    lappend shapes [list mimcc [expr {$m0 + $vmim}] [expr {$c0 + $vmim}] [expr {$m1 - $vmim}] [expr {$c1 - $vmim}]]
+    lappend shapes [list m6 $m0 $c0 $m1 $c1]
     lappend shapes [list via6 $pv0 [expr {$c0 + $enclosure}] $pv1 [expr {$c1 - $enclosure}]]
-    if {$lift0 < $n0 || $lift1 > $n1} {
-        fail tank fixed "= [um $fixed] um puts the bottom plate's lift outside the tankn bus"
-    }
-    lappend shapes [list m6 $lift0 $c0 $lift1 $c1]
-    lappend shapes [list via5 [expr {$lift0 + $enclosure}] [expr {$c0 + $enclosure}] [expr {$lift1 - $enclosure}] [expr {$c1 - $enclosure}]]
-    lappend shapes [list via6 [expr {$lift0 + $enclosure}] [expr {$c0 + $enclosure}] [expr {$lift1 - $enclosure}] [expr {$c1 - $enclosure}]]
-    lappend shapes [list m7 $lift0 $c0 $n1 [expr {$bottom + 100}]]
+    lappend shapes [list m6 [expr {$m0 - $plate}] $bridge0 $n1 $bridge1]
+    lappend shapes [list via5 [expr {$m0 + $enclosure}] [expr {$bridge0 + $enclosure}] [expr {$m1 - $enclosure}] [expr {$bridge1 - $enclosure}]]
+    lappend shapes [list via6 [expr {$n0 + $enclosure}] [expr {$bridge0 + $enclosure}] [expr {$n1 - $enclosure}] [expr {$bridge1 - $enclosure}]]
+    lappend shapes [list m7 $p0 $bridge0 $p1 [expr {$bottom + 100}]]
+    lappend shapes [list m7 $n0 $bridge0 $n1 [expr {$bottom + 100}]]
 
     set resistors {}
     foreach resistor [dict get $array resistors] {

@@ -28,6 +28,9 @@ namespace eval beltank::varactor {
     variable cap_min 5000
     variable cap_max 75000      ;# 5625 um2, the kit's largest single MIM (MIM.g)
     variable bus_max 28000      ;# TopMetal2 wider than 30 um needs slits (Slt.c)
+    variable resistor_w_max 5000
+    variable resistor_l_max 50000
+    variable antenna_max 180    ;# TopMetal1 on a gate over the gate's area; the kit's limit of 200 less the lower metals
 }
 
 # RESISTOR TABLE
@@ -36,8 +39,9 @@ proc beltank::resistor_table {path} {
     return [read_table $path resistor {w l} {apply {{entry} {
         foreach key {w l} {
             set value [dict get $entry $key]
-            if {![beltank::decimal $value] || $value < 0.5} {
-                return "$key = '$value' must be a number of at least 0.5 um"
+            set max [expr {[set beltank::varactor::resistor_${key}_max] / 1000}]
+            if {![beltank::decimal $value] || $value < 0.5 || $value > $max} {
+                return "$key = '$value' must be a number from 0.5 to $max um"
             }
         }
         return ""
@@ -98,8 +102,8 @@ proc beltank::varactor::segment {row cap resistor bus} {
     lassign [track $row tune] t0 ty0 t1 ty1
     set g1 [expr {$g1 + $dx}]
     set t1 [expr {$t1 + $dx}]
-    set gate_y [expr {($gy0 + $gy1) / 2}]
-    set tune_y [expr {($ty0 + $ty1) / 2}]
+    set gate_y [beltank::snap_down [expr {($gy0 + $gy1) / 2}]]
+    set tune_y [beltank::snap_down [expr {($ty0 + $ty1) / 2}]]
 
     # resistor beyond the row, its upper pad on the gate track's height
     lassign [dict get $resistor w] w
@@ -108,13 +112,21 @@ proc beltank::varactor::segment {row cap resistor bus} {
     set rx [expr {$gap + 200}]
     set ry [expr {$gate_y - $l - 280}]
     lassign [dict get $pads high] a b c d
-    set high_x [expr {$rx + ($a + $c) / 2}]
+    set high_x [beltank::snap_down [expr {$rx + ($a + $c) / 2}]]
     lassign [dict get $pads low] a b c d
-    set low_x [expr {$rx + ($a + $c) / 2}]
-    set low_y [expr {$ry + ($b + $d) / 2}]
+    set low_x [beltank::snap_down [expr {$rx + ($a + $c) / 2}]]
+    set low_y [beltank::snap_down [expr {$ry + ($b + $d) / 2}]]
 
-    # gate: track to the resistor on Metal2, and up to the capacitor's top plate
-    lappend shapes [list m2 [expr {$g1 - 400}] $gy0 [expr {$high_x + $stack}] $gy1]
+    # gate: track to the resistor on Metal2, and up to the capacitor's top plate. Beyond the
+    # row the track narrows to the via pad where a wide finger's track would come within the
+    # wide-line space of the pad on the resistor's lower end, below it.
+    set low 0
+    set high 0
+    if {$gy0 - ($low_y + $stack) < $beltank::rule::m2_wide_space} {
+        set low [expr {$gate_y - $stack - $gy0}]
+        set high [expr {$gate_y + $stack - $gy1}]
+    }
+    lappend shapes [list m2 [expr {$g1 - 400}] [expr {$gy0 + $low}] [expr {$high_x + $stack}] [expr {$gy1 + $high}]]
     lappend shapes {*}[pad {via1} $high_x $gate_y]
     set stack_x [expr {$g1 - $big - 200}]
     lappend shapes {*}[pad {via2 m3 via3 m4 via4} $stack_x $gate_y]
@@ -154,7 +166,8 @@ proc beltank::varactor::segment {row cap resistor bus} {
     lappend shapes [list via5 [expr {$b0 + $top_via}] [expr {$i0 + $top_via}] [expr {$m2 - $top_via}] [expr {$i1 - $top_via}]]
     lappend shapes [list via6 [expr {$b0 + $top_via}] [expr {$i0 + $top_via}] [expr {$m2 - $top_via}] [expr {$i1 - $top_via}]]
     set m3 [expr {$i1 + $top_via - $plate}]
-    return [dict create shapes $shapes resistor [list $rx $ry] width $w top $m3 \
+    set gate_metal [expr {double($m2 - $m0) * ($m3 - $m1) + 2.0 * $big * ($m1 - $gate_y + $big)}]
+    return [dict create shapes $shapes resistor [list $rx $ry] width $w top $m3 gate_metal $gate_metal \
                 gate [list m2 [expr {$g1 - 400}] $gy0 [expr {$g1 - 100}] $gy1] \
                 tune_y $tune_y tap_y $low_y tune_x $tune_x tap_x $low_x \
                 ring [list $dx 0 0 $row_h] top_plate [list $m0 $m1 $m2 $m3] \
@@ -177,6 +190,9 @@ proc beltank::varactor_array_plan {params} {
     set dummies [whole varactor_array dummies [dict get $params dummies] 1 4]
     set ring_width [length varactor_array ring_width [dict get $params ring_width] \
                         $beltank::rule::ring_min "the width that holds a contact row"]
+    if {$ring_width > $beltank::rule::ring_max} {
+        fail varactor_array ring_width "= [dict get $params ring_width] um is above [um $beltank::rule::ring_max] um"
+    }
     set resistors [dict get $params resistors]
     if {[catch {dict size $resistors}]} {
         fail varactor_array resistors "must be a dict of name and {w l}, got '$resistors'"
@@ -215,6 +231,12 @@ proc beltank::varactor_array_plan {params} {
         }
         set resistor [dict create w [length varactor_array resistors [dict get $resistor w] 500 "the kit's minimum, for $name"] \
                           l [length varactor_array resistors [dict get $resistor l] 500 "the kit's minimum, for $name"]]
+        foreach key {w l} {
+            set max [set beltank::varactor::resistor_${key}_max]
+            if {[dict get $resistor $key] > $max} {
+                fail varactor_array resistors "$key = [um [dict get $resistor $key]] um is above [um $max] um, for $name"
+            }
+        }
         lappend checked [list $fingers $cap $name $resistor]
         incr index
     }
@@ -228,6 +250,10 @@ proc beltank::varactor_array_plan {params} {
         set row [row_plan n $finger $l $units {V {drain tune gate g side top}} $dummies {g tune tune}]
         set row [finish n $row 1 $ring_width]
         set part [beltank::varactor::segment $row $cap $resistor $bus]
+        set ratio [expr {[dict get $part gate_metal] / ($fingers * double($finger) * $l)}]
+        if {$ratio > $beltank::varactor::antenna_max} {
+            fail varactor_array segments "{$fingers [um $cap] $name}: the gate's TopMetal1 is [format %.1f $ratio] times its area, above the 180 that the kit's antenna rule leaves (Ant.b); use more fingers or a smaller capacitor"
+        }
         dict set part bus $bus
         set lift [expr {$y - [dict get $part bottom]}]
         dict set part lift $lift
@@ -288,7 +314,7 @@ proc beltank::varactor_array_assemble {side height} {
         # ring to the vss spine on the outer side
         lassign [dict get $part ring] r0 r1 r2 r3
         set ring_x0 [expr {$r0 + $shift}]
-        set ring_mid [expr {($r1 + $r3) / 2 + $lift}]
+        set ring_mid [beltank::snap_down [expr {($r1 + $r3) / 2 + $lift}]]
         lappend shapes [list vss_stub $ring_x0 [expr {$ring_mid - $line / 2}] 0 [expr {$ring_mid + $line / 2}]]
         set left [expr {min($left, $ring_x0)}]
 
