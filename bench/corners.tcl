@@ -47,3 +47,26 @@ proc corners::read {path} {
     }
     return $corners
 }
+
+# Writes a corner's model header into folder, the way signoff writes its own, with the
+# kit's .spiceinit beside it, and returns the header's path.
+proc corners::header {name corner folder root} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    dict with corner {}
+    file copy -force [file join $models .. .spiceinit] $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [join [list "* $name" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $models cornerMOShv.lib] mos_$process" \
+        ".lib [file join $models cornerRES.lib] res_$res" \
+        ".lib [file join $models cornerCAP.lib] cap_$cap" \
+        ".lib [file join $models cornerHBT.lib] hbt_typ" \
+        ".lib [file join $models cornerDIO.lib] dio_$process" \
+        ".include [file join $models sg13g2_bondpad.lib]" \
+        ".option seed=1" ".temp $temp" ".param vdd=$vdd" \
+        ".param ind_q=$ind_q" ".param bias_scale=$bias_scale" \
+        ".include \"[file join $root models spiral.lib]\""] \n]
+    close $channel
+    return $header
+}

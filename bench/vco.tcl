@@ -16,6 +16,9 @@ namespace eval vco {
     variable segments 4
     variable low 1800.0
     variable high 1900.0
+    # instance paths of the varactor gates and of the tail, in ngspice's names (vco::paths)
+    variable gates xdut
+    variable tail_path xdut
 }
 
 # NETLIST
@@ -37,6 +40,65 @@ proc vco::dut {text} {
     set line [regsub {^(\S+\s+)ct(\s)} [lindex $lines $index] {\1ct_probe\2}]
     set lines [lreplace $lines $index $index $line "Vtail ct_probe ct 0"]
     return [join $lines \n]
+}
+
+# Instance paths below the testbench's xdut of the subcircuit that holds the varactor gates
+# (net gp0) and of the one that holds the tail (the sg13_lv_pmos whose drain is ct), as
+# {gates tail}. A flat netlist gives xdut for both.
+proc vco::paths {text} {
+    set cell ""
+    set children [dict create]
+    set owners [dict create]
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set children $cell {}
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set cell ""
+            continue
+        }
+        if {$cell eq "" || ![string match x* [lindex $words 0]]} continue
+        set last ""
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            set last $word
+        }
+        dict lappend children $cell [list [lindex $words 0] $last]
+        if {"gp0" in [lrange $words 1 end]} {dict set owners gates $cell}
+        if {[regexp {^x\S*\s+ct\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s} [string tolower $line]]} {
+            dict set owners tail $cell
+        }
+    }
+    if {![dict exists $children vco]} {
+        error "the netlist holds no .subckt vco"
+    }
+    set result {}
+    foreach what {gates tail} {
+        if {![dict exists $owners $what]} {
+            error "the netlist holds no [dict get {gates {gate net gp0} tail {sg13_lv_pmos with its drain on ct}} $what]"
+        }
+        set path [path_below $children vco [dict get $owners $what]]
+        if {$path eq ""} {
+            error "the netlist holds no instance path from vco to [dict get $owners $what]"
+        }
+        lappend result $path
+    }
+    return $result
+}
+
+# The instance path from cell down to target, starting at xdut.
+proc vco::path_below {children cell target {path xdut}} {
+    if {$cell eq $target} {return $path}
+    foreach child [dict get $children $cell] {
+        lassign $child name kind
+        if {![dict exists $children $kind]} continue
+        set found [path_below $children $kind $target $path.$name]
+        if {$found ne ""} {return $found}
+    }
+    return ""
 }
 
 # The testbench's own lines from its xschem netlist, without its copy of the cells.
@@ -66,7 +128,8 @@ proc vco::deck {title header dut lines tune kick_time stop wave vectors} {
         ".control" "set num_threads=1" "tran $step $stop 0 $step" \
         "set wr_singlescale" "set wr_vecnames" \
         "let vd = v(xdut.tankp) - v(xdut.tankn)" "let vo = v(outp) - v(outn)" \
-        "let idd = -i(Vvddc)" "let iddb = -i(Vvddb)" "let itail = i(v.xdut.vtail)" \
+        "let idd = -i(Vvddc)" "let iddb = -i(Vvddb)" "let itail = i(v.$vco::tail_path.vtail)" \
+        "let ibuf = -i(Vtee)" \
         "wrdata $wave $vectors" ".endc" ".end"]
     return [join $deck \n]\n
 }
@@ -116,13 +179,34 @@ proc vco::settling {data} {
     variable segments
     set worst 0.0
     for {set index 0} {$index < $segments} {incr index} {
-        set worst [expr {max($worst, [bench::gate_settling $data xdut $index $edge $stop $tolerance])}]
+        set worst [expr {max($worst, [bench::gate_settling $data $vco::gates $index $edge $stop $tolerance])}]
     }
     return $worst
 }
 
+# Every gate's peaks against body and channel over the whole run from the en edge, printed
+# gate by gate; returns the worst of each kind and the largest figure with its gate.
+proc vco::oxide {label data tune} {
+    variable edge
+    variable stop
+    set peaks [bench::gate_peaks_each $data $vco::gates $tune $edge $stop]
+    dict for {gate figures} $peaks {
+        lassign $figures body forward reverse
+        puts [format "%s.%s_body_peak_v = %.4f" $label $gate $body]
+        puts [format "%s.%s_tune_peak_v = %.4f" $label $gate $forward]
+        puts [format "%s.tune_%s_peak_v = %.4f" $label $gate $reverse]
+    }
+    lassign [bench::worst_peaks $peaks] body forward reverse
+    lassign [bench::gate_stress $peaks $bench::rating] worst gate kind over
+    puts [format "%s.gate_body_peak_v = %.4f" $label $body]
+    puts [format "%s.gate_tune_peak_v = %.4f" $label $forward]
+    puts [format "%s.tune_gate_peak_v = %.4f" $label $reverse]
+    return [dict create gate_body_peak_v $body gate_tune_peak_v $forward tune_gate_peak_v $reverse \
+                gate_peak [list $worst $gate $kind] gate_peaks_over $over]
+}
+
 # Figures of one tune from its waveforms, as a dict; printed with the tune in their names.
-proc vco::measure_tune {label data} {
+proc vco::measure_tune {label data tune} {
     variable edge
     variable stop
     variable tail
@@ -130,9 +214,14 @@ proc vco::measure_tune {label data} {
     set vd [dict get $data vd]
     set start [expr {$stop - $tail}]
     set figures [dict create freq_mhz "" startup_ns "" hd2_dbc "" hd3_dbc ""]
+    set figures [dict merge $figures [oxide $label $data $tune]]
 
     dict set figures core_current_ma [report $label.core_current_ma {
         expr {1e3 * [measure::mean $time [dict get $data idd] $start $stop]}
+    }]
+    # the buffer's drain current, fed to both pads from Vtee, for the width of its lines
+    dict set figures buffer_current_ma [report $label.buffer_current_ma {
+        expr {1e3 * [measure::mean $time [dict get $data ibuf] $start $stop]}
     }]
     dict set figures pad_swing_vpp [report $label.pad_swing_vpp {
         measure::swing $time [dict get $data vo] $start $stop
@@ -178,6 +267,9 @@ proc vco::run {} {
     set channel [open $::env(SIGNOFF_NETLIST) r]
     set text [read $channel]
     close $channel
+    variable gates
+    variable tail_path
+    lassign [paths $text] gates tail_path
     set dut [file join $folder vco_dut.spice]
     set channel [open $dut w]
     puts $channel [dut $text]
@@ -199,15 +291,15 @@ proc vco::run {} {
     puts [format "tail_peak_ratio = %.3g" [expr {[measure::peak $time $itail $edge $turn_on] / $settled}]]
 
     # both ends of the tune range, kicked when the tail first reaches 90 %
-    set vectors {vd vo idd iddb itail v(outp)}
+    set vectors {vd vo idd iddb itail ibuf v(outp)}
     for {set index 0} {$index < $segments} {incr index} {
-        lappend vectors v(xdut.gp$index) v(xdut.gn$index)
+        lappend vectors v($gates.gp$index) v($gates.gn$index)
     }
     set ends [dict create]
     foreach tune {0 1.2} name {tune0 tune1p2} {
         set data [simulate $folder $name [deck "vco bench, $corner, tune $tune V" $header $dut $lines \
             $tune $reached $stop [file join $folder $name.txt] $vectors]]
-        dict set ends $name [measure_tune $name $data]
+        dict set ends $name [measure_tune $name $data $tune]
     }
 
     summary $ends
@@ -226,7 +318,9 @@ proc vco::summary {ends} {
     } else {
         puts "note: no band_margin_mhz, one end of the tune range gave no frequency"
     }
-    foreach {name pick} {core_current_ma max pad_swing_vpp min startup_ns max hd2_dbc max hd3_dbc max} {
+    foreach {name pick format} {core_current_ma max %.4g buffer_current_ma max %.4g pad_swing_vpp min %.4g startup_ns max %.4g
+            hd2_dbc max %.4g hd3_dbc max %.4g gate_body_peak_v max %.4f gate_tune_peak_v max %.4f
+            tune_gate_peak_v max %.4f} {
         set values [lmap end {tune0 tune1p2} {
             expr {[dict exists $ends $end $name] ? [dict get $ends $end $name] : ""}
         }]
@@ -234,8 +328,23 @@ proc vco::summary {ends} {
             puts "note: no $name at one end of the tune range"
             continue
         }
-        puts [format "%s = %.4g" $name [tcl::mathfunc::$pick {*}$values]]
+        puts [format "%s = $format" $name [tcl::mathfunc::$pick {*}$values]]
     }
+
+    # the largest gate figure of both runs, and how many gates lie above the oxide rating
+    set worst ""
+    set over 0
+    foreach end {tune0 tune1p2} {
+        lassign [dict get $ends $end gate_peak] value gate kind
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $end.$gate $kind]
+        }
+        incr over [dict get $ends $end gate_peaks_over]
+    }
+    lassign $worst value gate kind
+    puts [format "gate_peak_v = %.4f" $value]
+    puts "note: the largest gate figure is ${kind}_peak_v of $gate, against a rating of $bench::rating V"
+    puts "gate_peaks_over_rating = $over"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -130,11 +130,11 @@ proc bench::measure_run {label wave} {
 
     # steady state from the settled gate bias; the turn-on figures cover the whole run
     # after the edge, while the gates still rise from vss under a growing swing
-    lassign [gate_peaks $data $tune $edge $stop] body forward reverse
+    lassign [gate_peaks $data x1 $tune $edge $stop] body forward reverse
     dict set result turn_on_gate_body_peak_v $body
     dict set result turn_on_tune_gate_peak_v $reverse
     if {$settle ne ""} {
-        lassign [gate_peaks $data $tune [expr {$edge + 1e-9 * $settle}] $stop] body forward reverse
+        lassign [gate_peaks $data x1 $tune [expr {$edge + 1e-9 * $settle}] $stop] body forward reverse
         dict set result gate_body_peak_v $body
         dict set result gate_tune_peak_v $forward
         dict set result tune_gate_peak_v $reverse
@@ -168,21 +168,66 @@ proc bench::gate_settling {data instance index edge stop tolerance} {
     return [measure::settling $time $common $final $tolerance $edge]
 }
 
-# Gate above body (vss) and channel (tune), and tune above gate, where only the gate's
-# overlap of source and drain sees the field: {body forward reverse} over [from, to].
-proc bench::gate_peaks {data tune from to} {
+# Each gate of instance over [from, to], as gate name -> {body forward reverse}: the gate above
+# body (vss at 0 V) and above the channel (tune), and tune above the gate, where only the
+# gate's overlap of source and drain sees the field.
+proc bench::gate_peaks_each {data instance tune from to} {
     variable segments
     set time [dict get $data time]
-    set peak -1e9
-    set reverse -1e9
+    set peaks [dict create]
     for {set index 0} {$index < $segments} {incr index} {
         foreach side {gp gn} {
-            set gate [dict get $data v(x1.$side$index)]
-            set peak [expr {max($peak, [measure::peak $time $gate $from $to])}]
-            set reverse [expr {max($reverse, $tune - [measure::trough $time $gate $from $to])}]
+            set vector v($instance.$side$index)
+            if {![dict exists $data $vector]} {
+                error "the waveform holds no $vector"
+            }
+            set gate [dict get $data $vector]
+            set high [measure::peak $time $gate $from $to]
+            set low [measure::trough $time $gate $from $to]
+            dict set peaks $side$index [list $high [expr {$high - $tune}] [expr {$tune - $low}]]
         }
     }
-    return [list $peak [expr {$peak - $tune}] $reverse]
+    return $peaks
+}
+
+# The worst of every gate's peaks, as {body forward reverse}.
+proc bench::gate_peaks {data instance tune from to} {
+    worst_peaks [gate_peaks_each $data $instance $tune $from $to]
+}
+
+proc bench::worst_peaks {peaks} {
+    if {![dict size $peaks]} {
+        error "no gate peaks"
+    }
+    set worst {}
+    dict for {gate figures} $peaks {
+        if {![llength $worst]} {
+            set worst $figures
+            continue
+        }
+        set worst [lmap a $worst b $figures {expr {max($a, $b)}}]
+    }
+    return $worst
+}
+
+# The largest single figure of gate_peaks_each, as {volts gate kind} with the kind named as
+# the figures are printed, and how many gates have a figure above the rating. The first gate
+# in order keeps a tie.
+proc bench::gate_stress {peaks rating} {
+    if {![dict size $peaks]} {
+        error "no gate peaks"
+    }
+    set worst ""
+    set over 0
+    dict for {gate figures} $peaks {
+        foreach value $figures kind {gate_body gate_tune tune_gate} {
+            if {$worst eq "" || $value > [lindex $worst 0]} {
+                set worst [list $value $gate $kind]
+            }
+        }
+        if {[tcl::mathfunc::max {*}$figures] > $rating} {incr over}
+    }
+    return [list {*}$worst $over]
 }
 
 # RUN

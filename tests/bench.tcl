@@ -323,6 +323,76 @@ test bench-run-missing-file {a missing waveform fails} {
 
 file delete -force $bench_waves
 
+# GATE STRESS
+# Five samples, the first before the window. Every gate holds 0.6 V but where changes gives
+# it other samples.
+proc bench_gate_data {changes} {
+    set data [dict create time {0 1e-9 2e-9 3e-9 4e-9}]
+    foreach index {0 1 2 3} {
+        foreach side {gp gn} {
+            dict set data v(x1.$side$index) {0.6 0.6 0.6 0.6 0.6}
+        }
+    }
+    dict for {gate values} $changes {
+        dict set data v(x1.$gate) $values
+    }
+    return $data
+}
+
+# The largest figure, its gate and kind, and the count above the rating, with the volts
+# checked against expected.
+proc bench_gate_stress {tune changes expected} {
+    set peaks [bench::gate_peaks_each [bench_gate_data $changes] x1 $tune 1e-9 4e-9]
+    lassign [bench::gate_stress $peaks $bench::rating] value gate kind over
+    list [bench_near $value $expected 1e-9] $gate $kind $over
+}
+
+# At tune 0.6 V a body peak of 1.3205 V is 0.7205 V above tune, so only the body figure
+# can pass the rating. At tune 1.2 V a trough of -0.1205 V puts tune 1.3205 V above the
+# gate while the gate itself stays at 0.6 V.
+foreach {name tune gate values volts expected} {
+    body-over      0.6 gn1 {0.6 0.6 1.3205 0.6 0.6}  1.3205 {1 gn1 gate_body 1}
+    body-inside    0.6 gn1 {0.6 0.6 1.3195 0.6 0.6}  1.3195 {1 gn1 gate_body 0}
+    reverse-over   1.2 gp2 {0.6 0.6 -0.1205 0.6 0.6} 1.3205 {1 gp2 tune_gate 1}
+    reverse-inside 1.2 gp2 {0.6 0.6 -0.1195 0.6 0.6} 1.3195 {1 gp2 tune_gate 0}
+} {
+    test bench-gate-rating-$name "a $volts V figure against the 1.32 V rating ($name)" {
+        bench_gate_stress $tune [list $gate $values] $volts
+    } $expected
+}
+
+# 1.10 V against 1.05 V, each way round: first gate against last, gp against gn, and the
+# trough that sets the reverse figure.
+foreach {name tune changes expected} {
+    body-first    0.6 {gp0 {0.6 1.10 0.6 0.6 0.6} gn3 {0.6 1.05 0.6 0.6 0.6}} {1 gp0 gate_body 0}
+    body-last     0.6 {gp0 {0.6 1.05 0.6 0.6 0.6} gn3 {0.6 1.10 0.6 0.6 0.6}} {1 gn3 gate_body 0}
+    body-gp       0.6 {gp2 {0.6 0.6 1.10 0.6 0.6} gn2 {0.6 0.6 1.05 0.6 0.6}} {1 gp2 gate_body 0}
+    body-gn       0.6 {gp2 {0.6 0.6 1.05 0.6 0.6} gn2 {0.6 0.6 1.10 0.6 0.6}} {1 gn2 gate_body 0}
+    reverse-first 1.2 {gp0 {0.6 0.10 0.6 0.6 0.6} gn3 {0.6 0.15 0.6 0.6 0.6}} {1 gp0 tune_gate 0}
+    reverse-last  1.2 {gp0 {0.6 0.15 0.6 0.6 0.6} gn3 {0.6 0.10 0.6 0.6 0.6}} {1 gn3 tune_gate 0}
+    reverse-gp    1.2 {gp1 {0.6 0.6 0.6 0.10 0.6} gn1 {0.6 0.6 0.6 0.15 0.6}} {1 gp1 tune_gate 0}
+    reverse-gn    1.2 {gp1 {0.6 0.6 0.6 0.15 0.6} gn1 {0.6 0.6 0.6 0.10 0.6}} {1 gn1 tune_gate 0}
+} {
+    test bench-gate-worst-$name "the largest gate figure on either of two unequal gates ($name)" {
+        bench_gate_stress $tune $changes 1.10
+    } $expected
+}
+
+test bench-gate-before-window {a sample before the window does not count} {
+    bench_gate_stress 0.6 {gn0 {1.5 0.6 0.7 0.6 0.6}} 0.7
+} {1 gn0 gate_body 0}
+
+# At tune 0 V the gate above body and above tune are the same figure, and one gate over the
+# rating counts once; two gates over it count twice.
+test bench-gate-count-gates {gates above the rating are counted, not figures} {
+    list [lindex [bench_gate_stress 0.0 {gp1 {0.6 0.6 1.3205 0.6 0.6}} 1.3205] 3] \
+        [lindex [bench_gate_stress 0.0 {gp1 {0.6 0.6 1.3205 0.6 0.6} gn1 {0.6 1.33 0.6 0.6 0.6}} 1.33] 3]
+} {1 2}
+
+test bench-gate-empty {no gate peaks fail} -body {
+    bench::gate_stress {} $bench::rating
+} -returnCodes error -result {no gate peaks}
+
 # SUMMARY
 # bottom: 1785 to 1930 MHz, 15 MHz below the band and 30 MHz above, the current highest at
 # the top of the tune range
@@ -387,17 +457,52 @@ test bench-run-ngspice-nostart {a core without tail current prints no frequency 
 } {1 0 {0 0 0}}
 
 # SCHEMATIC
-foreach name {vco_core vco} {
-    test bench-schematic-$name "xschem/$name.sch is what its generator writes" {
-        file mkdir [file join $root build unit]
-        set fresh [file join $root build unit $name.sch]
-        exec tclsh [file join $root xschem $name.tcl] $fresh
-        set channel [open $fresh r]
-        set written [read $channel]
-        close $channel
-        set channel [open [file join $root xschem $name.sch] r]
-        set committed [read $channel]
-        close $channel
-        expr {$written eq $committed}
-    } 1
+proc bench_read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
+
+test bench-schematic-vco_core {xschem/vco_core.sch is what its generator writes} {
+    file mkdir [file join $root build unit]
+    set fresh [file join $root build unit vco_core.sch]
+    exec tclsh [file join $root xschem vco_core.tcl] $fresh
+    expr {[bench_read $fresh] eq [bench_read [file join $root xschem vco_core.sch]]}
+} 1
+
+# xschem/vco.tcl writes the vco's schematic, its subcells and their symbols into a folder
+test bench-schematic-vco {every file that xschem/vco.tcl writes equals the committed one} {
+    set fresh [file join $root build unit vco_schematics]
+    file delete -force $fresh
+    file mkdir $fresh
+    exec tclsh [file join $root xschem vco.tcl] $fresh
+    set names [lsort [lmap path [glob -directory $fresh *] {file tail $path}]]
+    list $names [lmap name $names {
+        expr {[bench_read [file join $fresh $name]] eq [bench_read [file join $root xschem $name]]}
+    }]
+} {{analog_pad.sym prim_tank.sym vco.sch vco_bias.sch vco_bias.sym vco_buffer.sch vco_buffer.sym vco_pair.sch vco_pair.sym} {1 1 1 1 1 1 1 1 1}}
+
+# vco_buffer's resistors are drawn from layout/resistors_buffer.txt; LVS would also refuse a
+# wrong size, but only after the whole layout run
+test bench-buffer-resistors {layout/resistors_buffer.txt holds the sizes of xschem/vco_sizes.tcl} {
+    set sizes [interp create]
+    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
+    set expected [dict create \
+        rbuf_gate [list 0.5 [$sizes eval {set gate_bias}]] \
+        rbuf_deg [$sizes eval {set degeneration}] \
+        rbuf_top [list 0.5 [lindex [$sizes eval {set divider}] 0]] \
+        rbuf_bottom [list 0.5 [lindex [$sizes eval {set divider}] 1]]]
+    interp delete $sizes
+    set channel [open [file join $root layout resistors_buffer.txt] r]
+    set table [dict create]
+    foreach line [split [read $channel] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $words]} {dict set table [lindex $words 0] [lrange $words 1 end]}
+    }
+    close $channel
+    lmap name [lsort [dict keys $expected]] {
+        expr {[dict exists $table $name]
+              && [lmap v [dict get $table $name] {expr {double($v)}}] eq [lmap v [dict get $expected $name] {expr {double($v)}}]}
+    }
+} {1 1 1 1}

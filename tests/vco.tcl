@@ -11,7 +11,7 @@ proc vco_read {path} {
 }
 
 # DEVICE UNDER TEST
-# vco_dut.spice holds .subckt vco with eight varactors, the tail XM4 (drain on ct), a
+# vco_dut.spice holds .subckt vco with eight varactors on their bias resistors, the tail XM4 (drain on ct), a
 # pmos diode on pgate, an nmos of the cross pair and the inductor, whose centre tap is ct
 set vco_dut_text [vco_read [file join $vco_cases vco_dut.spice]]
 set vco_dut_lines [split [vco::dut $vco_dut_text] \n]
@@ -47,12 +47,56 @@ test vco-dut-six {six varactors fail} -body {
 
 test vco-dut-nine {nine varactors fail} -body {
     vco::dut [regsub -line {^\.ends$} $vco_dut_text \
-        "XMvx4 tune gx4 tune vss sg13_lv_nmos w=60u l=0.5u ng=24 m=1\n.ends"]
+        "XMvx4 tune gx4 tune vss sg13_lv_nmos w=60u l=0.5u ng=24 m=1\nXRbx4 gx4 tap0 vss rppd w=0.5e-6 l=1.5e-6 m=1 b=0\n.ends"]
 } -returnCodes error -result {the netlist holds 9 varactors, the bench expects 8}
+
+test vco-dut-seven {a copy with one varactor deleted fails} -body {
+    vco::dut [regsub -line {^XMvn2 .*\n} $vco_dut_text {}]
+} -returnCodes error -result {the netlist holds 7 varactors, the bench expects 8}
+
+# an extraction keeps the tied-off dummies of rows and arrays, with drain and source on one
+# rail and the gate tied to it; the varactor array's dummies sit on tune
+test vco-dut-dummies {tied-off dummies on vss, vddc and tune are not varactors} {
+    set text [regsub -line {^\.ends$} $vco_dut_text [join {
+        "X20 vss vss vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.3u"
+        "X21 vddc vddc vddc vddc sg13_lv_pmos w=4u l=0.5u"
+        "X22 tune tune tune vss sg13_lv_nmos w=40u l=0.5u ng=16"
+        ".ends"} \n]]
+    llength [lsearch -all -glob [split [vco::dut $text] \n] {Rrs_*}]
+} 8
 
 test vco-dut-empty {an empty netlist fails} -body {
     vco::dut ""
 } -returnCodes error -result {the netlist holds 0 varactors, the bench expects 8}
+
+# INSTANCE PATHS
+# vco_dut.spice is flat; vco_hier.spice holds the varactors in Xtank and the tail in Xpair
+# inside Xcore
+test vco-paths-flat {a flat netlist gives xdut for the gates and the tail} {
+    vco::paths $vco_dut_text
+} {xdut xdut}
+
+set vco_hier_text [vco_read [file join $vco_cases vco_hier.spice]]
+
+test vco-paths-hierarchy {the gates and the tail are found in their subcells at any depth} {
+    vco::paths $vco_hier_text
+} {xdut.xtank xdut.xcore.xpair}
+
+test vco-paths-no-vco {a netlist without .subckt vco fails} -body {
+    vco::paths [regsub {\.subckt vco } $vco_hier_text {.subckt other }]
+} -returnCodes error -result {the netlist holds no .subckt vco}
+
+test vco-paths-no-gates {a netlist without the gate net gp0 fails} -body {
+    vco::paths [string map {gp0 gx0} $vco_hier_text]
+} -returnCodes error -result {the netlist holds no gate net gp0}
+
+test vco-paths-no-tail {a netlist without a PMOS on ct fails} -body {
+    vco::paths [regsub -line {^XM4 ct } $vco_hier_text {XM4 cx }]
+} -returnCodes error -result {the netlist holds no sg13_lv_pmos with its drain on ct}
+
+test vco-paths-not-instantiated {a subcell that the vco never instantiates gives no path and fails} -body {
+    vco::paths [regsub -line {^Xcore .*$} $vco_hier_text {}]
+} -returnCodes error -match glob -result {*no instance path*}
 
 # TESTBENCH LINES
 # vco_tb.spice is laid out as xschem netlists xschem/tb/vco_tb.sch, with a short copy of the
@@ -165,7 +209,7 @@ proc vco_wave {path args} {
     dict with shape {}
     set omega [expr {2 * acos(-1) * 1.85e9}]
     lassign [lmap level $levels {expr {0.15 * 10 ** ($level / 20.0)}}] second third
-    set names {time vd vo idd iddb itail v(outp)}
+    set names {time vd vo idd iddb itail ibuf v(outp)}
     for {set index 0} {$index < 4} {incr index} {
         lappend names v(xdut.gp$index) v(xdut.gn$index)
     }
@@ -187,7 +231,8 @@ proc vco_wave {path args} {
                 + $third * sin(3 * $phase))}]
         }
         set idd [expr {3e-3 + 2e-3 * exp(-$after / 2e-9)}]
-        set row [list $t $vd $vo $idd 1e-3 2.5e-3 $outp]
+        set ibuf [expr {9e-3 + 1e-3 * cos(2 * $omega * $t) + 3e-3 * exp(-$after / 2e-9)}]
+        set row [list $t $vd $vo $idd 1e-3 2.5e-3 $ibuf $outp]
         foreach step $steps {
             set common [expr {0.6 - $step * exp(-$after / 5e-9)}]
             lappend row [expr {$common + 0.5 * $vd}] [expr {$common - 0.5 * $vd}]
@@ -200,14 +245,14 @@ proc vco_wave {path args} {
 }
 
 # Waveforms, figures and printed text of one case, measured once.
-proc vco_measured {name label args} {
+proc vco_measured {name label tune args} {
     global vco_waves vco_results
     if {![info exists vco_results($name)]} {
         file mkdir $vco_waves
         set path [file join $vco_waves $name.txt]
         vco_wave $path {*}$args
         set data [measure::read_wrdata $path]
-        set text [bench_printed {set figures [vco::measure_tune $label $data]}]
+        set text [bench_printed {set figures [vco::measure_tune $label $data $tune]}]
         set vco_results($name) [list $figures $text $data]
     }
     return $vco_results($name)
@@ -215,8 +260,8 @@ proc vco_measured {name label args} {
 
 # steady: segment 0 has the largest gate step, the second harmonic is the larger
 # swapped: segment 3 has the largest gate step, the third harmonic is the larger
-set vco_shapes(steady) {tune0 steps {0.5 0.4 0.4 0.4} levels {-25 -30}}
-set vco_shapes(swapped) {tune1p2 steps {0.4 0.4 0.4 0.5} levels {-30 -25}}
+set vco_shapes(steady) {tune0 0 steps {0.5 0.4 0.4 0.4} levels {-25 -30}}
+set vco_shapes(swapped) {tune1p2 1.2 steps {0.4 0.4 0.4 0.5} levels {-30 -25}}
 
 # The pads swing 0.6 Vpp and the tank 0.4 V. |vd| reaches 0.9 of 0.4 V
 # asin(0.9) / (2 pi 1.85 GHz) = 96.3 ps after 5 ns, 4.096 ns after the edge. The 0.5 V gate
@@ -225,21 +270,53 @@ set vco_shapes(swapped) {tune1p2 steps {0.4 0.4 0.4 0.5} levels {-30 -25}}
 foreach {name hd2 hd3} {steady -25 -30 swapped -30 -25} {
     test vco-tune-$name "the figures of a steady oscillation against hand values ($name case)" {
         set figures [lindex [vco_measured $name {*}$vco_shapes($name)] 0]
-        lmap {key expected tolerance} [list pad_swing_vpp 0.6 1e-3 core_current_ma 3.0 1e-9 \
+        lmap {key expected tolerance} [list pad_swing_vpp 0.6 1e-3 core_current_ma 3.0 1e-9 buffer_current_ma 9.0 1e-3 \
                 tank_amplitude_v 0.4 1e-3 freq_mhz 1850 0.1 hd2_dbc $hd2 0.3 hd3_dbc $hd3 0.3 \
                 startup_ns 4.096 0.005 settle_ns 23.53 0.5] {
             bench_near [dict get $figures $key] $expected $tolerance
         }
-    } {1 1 1 1 1 1 1 1}
+    } {1 1 1 1 1 1 1 1 1}
+}
+
+# Every gate reaches 0.6 V plus half of 0.4 V, 0.8 V, once its step has died away. Before
+# 5 ns vd is zero and the common mode rises, so each gate is lowest at the 1 ns edge, 0.6 V
+# less its step. The 0.5 V step leaves 0.1 V there, on gp and gn alike, and gp comes first.
+# At tune 0 the eight gates peak within sampling error of each other, so any gate may hold
+# the steady case's largest figure.
+foreach {name tune forward reverse worst} {steady 0 0.8 -0.1 {0.8 * gate_body} swapped 1.2 -0.4 1.1 {1.1 gp3 tune_gate}} {
+    test vco-tune-gates-$name "the gate peaks of a steady oscillation against hand values ($name case)" {
+        set figures [lindex [vco_measured $name {*}$vco_shapes($name)] 0]
+        set near [lmap {key expected} [list gate_body_peak_v 0.8 gate_tune_peak_v $forward \
+                tune_gate_peak_v $reverse] {
+            bench_near [dict get $figures $key] $expected 1e-3
+        }]
+        lassign [dict get $figures gate_peak] value gate kind
+        list {*}$near [bench_near $value [lindex $worst 0] 1e-3] \
+            [string match [lrange $worst 1 end] "$gate $kind"] [dict get $figures gate_peaks_over]
+    } {1 1 1 1 1 0}
+}
+
+# The gate peaks of one run as printed: three for each gate, then the worst of each kind.
+proc vco_gate_keys {label} {
+    set keys {}
+    foreach index {0 1 2 3} {
+        foreach side {gp gn} {
+            lappend keys $label.$side${index}_body_peak_v $label.$side${index}_tune_peak_v \
+                $label.tune_$side${index}_peak_v
+        }
+    }
+    lappend keys $label.gate_body_peak_v $label.gate_tune_peak_v $label.tune_gate_peak_v
+    return $keys
 }
 
 test vco-tune-printed {a steady oscillation prints every figure with its label and no note} {
     set text [lindex [vco_measured steady {*}$vco_shapes(steady)] 1]
     list [lsort [dict keys [bench_figures $text]]] [regexp {note:} $text]
-} {{tune0.core_current_ma tune0.freq_mhz tune0.pad_hd2_dbc tune0.pad_hd3_dbc tune0.pad_swing_vpp tune0.settle_ns tune0.startup_ns tune0.tank_amplitude_v} 0}
+} [list [lsort [concat {tune0.buffer_current_ma tune0.core_current_ma tune0.freq_mhz tune0.pad_hd2_dbc tune0.pad_hd3_dbc
+    tune0.pad_swing_vpp tune0.settle_ns tune0.startup_ns tune0.tank_amplitude_v} [vco_gate_keys tune0]]] 0]
 
 test vco-tune-nostart {a run that never starts prints its pad swing and a note for the amplitude} {
-    lassign [vco_measured ring tune0 ring 1] figures text
+    lassign [vco_measured ring tune0 0 ring 1] figures text
     list [lmap key {freq_mhz startup_ns hd2_dbc hd3_dbc tank_amplitude_v} {dict get $figures $key}] \
         [regexp -line {^note: no tune0\.tank_amplitude_v: amplitude } $text] \
         [bench_near [dict get [bench_figures $text] tune0.pad_swing_vpp] 2e-6 2e-9] \
@@ -249,7 +326,7 @@ test vco-tune-nostart {a run that never starts prints its pad swing and a note f
 test vco-tune-dead-pad {a live tank with flat pads gives notes for both harmonics} {
     set data [lindex [vco_measured steady {*}$vco_shapes(steady)] 2]
     dict set data v(outp) [lrepeat [llength [dict get $data time]] 1.2]
-    set text [bench_printed {set figures [vco::measure_tune tune0 $data]}]
+    set text [bench_printed {set figures [vco::measure_tune tune0 $data 0]}]
     list [dict get $figures hd2_dbc] [dict get $figures hd3_dbc] \
         [regexp -all -line {^note: no tune0\.pad_hd[23]_dbc: fundamental } $text] \
         [bench_near [dict get $figures freq_mhz] 1850 0.1]
@@ -257,16 +334,60 @@ test vco-tune-dead-pad {a live tank with flat pads gives notes for both harmonic
 
 test vco-tune-missing-vector {waveforms without v(outp) fail} -body {
     set data [lindex [vco_measured steady {*}$vco_shapes(steady)] 2]
-    bench_printed {vco::measure_tune tune0 [dict remove $data v(outp)]}
-} -returnCodes error -match glob -result *
+    bench_printed {vco::measure_tune tune0 [dict remove $data v(outp)] 0}
+} -returnCodes error -match glob -result {*v(outp)*}
+
+test vco-tune-missing-buffer {waveforms without ibuf fail} -body {
+    set data [lindex [vco_measured steady {*}$vco_shapes(steady)] 2]
+    bench_printed {vco::measure_tune tune0 [dict remove $data ibuf] 0}
+} -returnCodes error -match glob -result {*ibuf*}
+
+test vco-tune-missing-gate {a waveform without v(xdut.gn2) fails and names it} -body {
+    set data [lindex [vco_measured steady {*}$vco_shapes(steady)] 2]
+    bench_printed {vco::measure_tune tune0 [dict remove $data v(xdut.gn2)] 0}
+} -returnCodes error -match glob -result {*v(xdut.gn2)*}
 
 file delete -force $vco_waves
+
+# GATE OXIDE
+# vco_gate_garbled.txt is vco_gate_tune1p2.txt with two fields of its 20 ns row run together
+test vco-gate-garbled {a wrdata file with a garbled row fails when read} -body {
+    measure::read_wrdata [file join $vco_cases vco_gate_garbled.txt]
+} -returnCodes error -match glob -result {*vco_gate_garbled.txt: data row 7 has 8 fields, the header 9}
+
+# vco_gate_tune1p2.txt holds the eight gates from 0 to 75 ns at tune 1.2 V. Read by eye,
+# the largest value is 1.0467 V on gp3 at 45 ns and the lowest -0.1382 V on gn0 at 5 ns.
+# So gp3 stands 1.0467 V above body and -0.1533 V above tune, and tune stands 1.3382 V
+# above gn0, which is the largest figure and the only one above the rating.
+set vco_gate_text [bench_printed {
+    set vco_gate_figures [vco::oxide tune1p2 \
+        [measure::read_wrdata [file join $vco_cases vco_gate_tune1p2.txt]] 1.2]
+}]
+
+test vco-gate-hand-worst {the largest figure is tune above gn0, and the worst of each kind} {
+    set printed [bench_figures $vco_gate_text]
+    lassign [dict get $vco_gate_figures gate_peak] value gate kind
+    list $gate $kind [bench_near $value 1.3382 1e-4] [dict get $vco_gate_figures gate_peaks_over] \
+        [expr {[dict get $printed tune1p2.gate_body_peak_v] == [dict get $printed tune1p2.gp3_body_peak_v]}] \
+        [expr {[dict get $printed tune1p2.gate_tune_peak_v] == [dict get $printed tune1p2.gp3_tune_peak_v]}] \
+        [expr {[dict get $printed tune1p2.tune_gate_peak_v] == [dict get $printed tune1p2.tune_gn0_peak_v]}]
+} {gn0 tune_gate 1 1 1 1 1}
+
+test vco-gate-hand-printed {the printed figures of gp3 and gn0 match the hand values within 0.1 mV} {
+    set printed [bench_figures $vco_gate_text]
+    lmap {key expected} {tune1p2.gp3_body_peak_v 1.0467 tune1p2.gp3_tune_peak_v -0.1533
+            tune1p2.tune_gn0_peak_v 1.3382} {
+        bench_near [dict get $printed $key] $expected 1e-4
+    }
+} {1 1 1}
 
 # SUMMARY
 # Both ends as measure_tune returns them. The first holds the worse value of every figure
 # that the summary picks.
-set vco_worse {freq_mhz 1790.0 core_current_ma 3.4 pad_swing_vpp 0.55 startup_ns 6.3 hd2_dbc -27.5 hd3_dbc -29.5}
-set vco_better {freq_mhz 1930.0 core_current_ma 2.9 pad_swing_vpp 0.71 startup_ns 4.8 hd2_dbc -33.0 hd3_dbc -36.0}
+set vco_worse {freq_mhz 1790.0 core_current_ma 3.4 buffer_current_ma 11.2 pad_swing_vpp 0.55 startup_ns 6.3 hd2_dbc -27.5 hd3_dbc -29.5
+    gate_body_peak_v 1.08 gate_tune_peak_v 0.62 tune_gate_peak_v 1.34 gate_peak {1.34 gn3 tune_gate} gate_peaks_over 1}
+set vco_better {freq_mhz 1930.0 core_current_ma 2.9 buffer_current_ma 10.8 pad_swing_vpp 0.71 startup_ns 4.8 hd2_dbc -33.0 hd3_dbc -36.0
+    gate_body_peak_v 0.91 gate_tune_peak_v 0.45 tune_gate_peak_v 1.02 gate_peak {1.02 gp0 tune_gate} gate_peaks_over 0}
 
 proc vco_summary {tune0 tune1p2} {
     bench_printed {vco::summary [dict create tune0 $tune0 tune1p2 $tune1p2]}
@@ -285,8 +406,29 @@ foreach {name bottom top expected} {bottom 1790 1930 10.0 top 1770 1915 15.0} {
 foreach {name tune0 tune1p2} [list tune0 $vco_worse $vco_better tune1p2 $vco_better $vco_worse] {
     test vco-summary-worst-$name "the worse end is $name" {
         set figures [bench_figures [vco_summary $tune0 $tune1p2]]
-        lmap key {core_current_ma pad_swing_vpp startup_ns hd2_dbc hd3_dbc} {dict get $figures $key}
-    } {3.4 0.55 6.3 -27.5 -29.5}
+        lmap key {core_current_ma buffer_current_ma pad_swing_vpp startup_ns hd2_dbc hd3_dbc gate_body_peak_v
+                gate_tune_peak_v tune_gate_peak_v gate_peak_v gate_peaks_over_rating} {dict get $figures $key}
+    } {3.4 11.2 0.55 6.3 -27.5 -29.5 1.0800 0.6200 1.3400 1.3400 1}
+}
+
+# The largest gate figure is named with its end, gate and kind, whichever end holds it, and
+# the gates above the rating add up over both ends.
+foreach {name tune0 tune1p2 expected} {
+    tune0   {{1.34 gn3 tune_gate} 2} {{1.33 gp0 gate_body} 1} {1.3400 {tune_gate_peak_v of tune0.gn3} 3}
+    tune1p2 {{1.33 gn3 tune_gate} 1} {{1.34 gp0 gate_body} 2} {1.3400 {gate_body_peak_v of tune1p2.gp0} 3}
+} {
+    test vco-summary-gate-$name "the largest gate figure and the count above the rating ($name case)" {
+        set ends [dict create tune0 $vco_better tune1p2 $vco_better]
+        foreach end {tune0 tune1p2} {
+            lassign [set $end] peak over
+            dict set ends $end gate_peak $peak
+            dict set ends $end gate_peaks_over $over
+        }
+        set text [bench_printed {vco::summary $ends}]
+        set figures [bench_figures $text]
+        regexp -line {^note: the largest gate figure is (.*), against a rating of 1.32 V$} $text -> named
+        list [dict get $figures gate_peak_v] $named [dict get $figures gate_peaks_over_rating]
+    } $expected
 }
 
 foreach end {tune0 tune1p2} {
@@ -302,12 +444,12 @@ test vco-summary-no-startup {no startup at one end gives a note and the other fi
     set text [vco_summary [dict replace $vco_worse startup_ns ""] $vco_better]
     list [regexp -line {^note: no startup_ns at one end of the tune range$} $text] \
         [regexp {startup_ns =} $text] [lsort [dict keys [bench_figures $text]]]
-} {1 0 {band_margin_mhz core_current_ma freq_bottom_mhz freq_top_mhz hd2_dbc hd3_dbc pad_swing_vpp}}
+} {1 0 {band_margin_mhz buffer_current_ma core_current_ma freq_bottom_mhz freq_top_mhz gate_body_peak_v gate_peak_v gate_peaks_over_rating gate_tune_peak_v hd2_dbc hd3_dbc pad_swing_vpp tune_gate_peak_v}}
 
 test vco-summary-garbled {a frequency that is not a number fails} -body {
     vco_summary [dict replace $vco_worse freq_mhz fast] $vco_better
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {*"fast"*}
 
 test vco-summary-one-end {an ends dict without tune1p2 fails} -body {
     bench_printed {vco::summary [dict create tune0 $vco_worse]}
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {*tune1p2*}

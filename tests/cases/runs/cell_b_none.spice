@@ -1,0 +1,3 @@
+* no subcircuit of cell_b here
+.subckt other in vddc vss
+.ends
