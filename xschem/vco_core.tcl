@@ -1,26 +1,8 @@
-# Writes xschem/vco_core.sch from the sizes below: tclsh xschem/vco_core.tcl xschem/vco_core.sch
+# Writes xschem/vco_core.sch from the sizes in vco_sizes.tcl: tclsh xschem/vco_core.tcl xschem/vco_core.sch
 
-# SIZES (lengths in um)
-set pair      {w 120u l 0.13u ng 12}
-set reference {w 8u l 0.5u ng 2}
-set tail      {w 400u l 0.5u ng 100}
-set spiral    {w 7e-6 s 2.1e-6 d 125e-6 nr_r 4}
-set fixed     26.5
-set switch    {w 20u l 0.13u ng 4}
-set inverter  {n {w 1u l 0.13u ng 1} p {w 2u l 0.13u ng 1}}
-
-# one row per segment, bottom of the ladder first: varactor width, coupling capacitor side,
-# bias resistor length (rppd 0.5 um wide)
-set segments {
-    {170 40 1.5}
-    {60  23 4.6}
-    {60  23 4.6}
-    {170 40 1.5}
-}
-
-# ladder resistors, rppd width and length, vss end first: tap0 to vss, tap1 to tap0, ...,
-# the switch to tap3
-set ladder {{2 3.25} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}
+source [file join [file dirname [file normalize [info script]]] vco_sizes.tcl]
+set fixed $core_fixed
+set inverter $core_inverter
 
 # LAYOUT OF THE DRAWING
 set lines {}

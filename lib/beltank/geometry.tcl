@@ -23,6 +23,9 @@ namespace eval beltank::rule {
     variable nwell_tap   240
     variable nwell_pdiff 310
     variable ring_min    300
+    variable ring_max   2000
+    variable row_gap    1000  ;# between rows stacked in one ring
+    variable m3_wide_space 240
 }
 
 proc beltank::snap_down {nm} {

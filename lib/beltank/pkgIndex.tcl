@@ -1,5 +1,5 @@
 package ifneeded beltank 0.1 [list apply {{dir} {
-    foreach file {params geometry primitives spiral varactor tank pad} {
+    foreach file {params geometry primitives device ladder mim spiral varactor tank pad} {
         source [file join $dir $file.tcl]
     }
     package provide beltank 0.1

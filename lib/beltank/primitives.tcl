@@ -1,5 +1,7 @@
 namespace eval beltank {
     variable row_defaults {dummies 2 ring 1 ring_width 0.5}
+    # Metal3 collectors of a mirror of several rows: s and out carry the tail current
+    variable mirror_collector {ref 500 s 2000 out 2000}
 }
 
 proc beltank::device_params {primitive params} {
@@ -20,6 +22,9 @@ proc beltank::device_params {primitive params} {
     set ring [flag $primitive ring [dict get $params ring]]
     set ring_width [length $primitive ring_width [dict get $params ring_width] \
                         $beltank::rule::ring_min "the width that holds a contact row"]
+    if {$ring_width > $beltank::rule::ring_max} {
+        fail $primitive ring_width "= [dict get $params ring_width] um is above [um $beltank::rule::ring_max] um"
+    }
     return [list $type $w $l $dummies $ring $ring_width]
 }
 
@@ -75,24 +80,142 @@ proc beltank::mirror_order {fingers ratio} {
 
 proc beltank::mirror_plan {params} {
     variable row_defaults
-    set params [take mirror $params {type w l fingers ratio} $row_defaults]
+    set params [take mirror $params {type w l fingers ratio} [dict merge $row_defaults {rows 1}]]
     lassign [device_params mirror $params] type w l dummies ring ring_width
     set fingers [whole mirror fingers [dict get $params fingers] 2 16]
     if {$fingers % 2 != 0} {
         fail mirror fingers "= $fingers must be even, the fingers go in pairs around a drain"
     }
     set ratio [whole mirror ratio [dict get $params ratio] 1 100]
-    set order [mirror_order $fingers $ratio]
-    if {$order eq ""} {
-        fail mirror ratio "= $ratio with fingers = $fingers leaves no symmetric order (use an even fingers/2 or an even ratio)"
-    }
+    set rows [whole mirror rows [dict get $params rows] 1 4]
     set devices {
         R {drain ref gate ref side top}
         O {drain out gate ref side top}
     }
-    set row [row_plan $type $w $l $order $devices $dummies {ref s out}]
-    set plan [finish $type $row $ring $ring_width]
-    dict set plan order $order
+    if {$rows == 1} {
+        set order [mirror_order $fingers $ratio]
+        if {$order eq ""} {
+            fail mirror ratio "= $ratio with fingers = $fingers leaves no symmetric order (use an even fingers/2 or an even ratio)"
+        }
+        set row [row_plan $type $w $l $order $devices $dummies {ref s out}]
+        set plan [finish $type $row $ring $ring_width]
+        dict set plan order $order
+        return $plan
+    }
+    set orders [mirror_row_orders $fingers $ratio $rows]
+    set plan [mirror_rows $type $w $l $orders $devices $dummies $ring $ring_width]
+    dict set plan order $orders
+    return $plan
+}
+
+# Orders of the rows of a mirror of several rows: every row holds the same number of pairs, the
+# reference pairs sit in the middle row, or are shared by the two middle rows, and each row
+# reads the same from both ends.
+proc beltank::mirror_row_orders {fingers ratio rows} {
+    set reference [expr {$fingers / 2}]
+    set total [expr {$reference * (1 + $ratio)}]
+    if {$total % $rows} {
+        fail mirror rows "= $rows does not divide the $total pairs of fingers evenly"
+    }
+    set each [expr {$total / $rows}]
+    set middle [expr {$rows % 2 ? [list [expr {$rows / 2}]] : [list [expr {$rows / 2 - 1}] [expr {$rows / 2}]]}]
+    if {$reference % [llength $middle]} {
+        fail mirror rows "= $rows splits the $reference reference pairs unevenly between the middle rows"
+    }
+    set share [expr {$reference / [llength $middle]}]
+    set orders {}
+    for {set index 0} {$index < $rows} {incr index} {
+        if {$index ni $middle} {
+            lappend orders [lrepeat $each O]
+            continue
+        }
+        set outputs [expr {$each - $share}]
+        set order ""
+        if {$outputs > 0 && $outputs % $share == 0} {
+            set order [mirror_order [expr {2 * $share}] [expr {$outputs / $share}]]
+        }
+        if {$order eq ""} {
+            fail mirror rows "= $rows leaves no symmetric order in a middle row ($share reference and $outputs output pairs)"
+        }
+        lappend orders $order
+    }
+    return $orders
+}
+
+# Rows of one mirror stacked inside one ring. The rows' tracks are joined at both ends by
+# Metal3 collectors, so that each row's current leaves it at both ends, and the ports are on
+# the collectors at the left end.
+proc beltank::mirror_rows {type w l orders devices dummies ring ring_width} {
+    upvar #0 beltank::rule::via via
+    variable mirror_collector
+    set shapes {}
+    set y 0
+    set tracks {}
+    foreach order $orders {
+        set row [row_plan $type $w $l $order $devices $dummies {ref s out}]
+        set row_shapes [dict get $row shapes]
+        if {$type eq "p"} {
+            set row_shapes [lrange $row_shapes 1 end]
+        }
+        lassign [bbox $row_shapes] x0 y0 x1 y1
+        set lift [expr {$y - $y0}]
+        lappend shapes {*}[shift $row_shapes 0 $lift]
+        foreach label [dict get $row labels] {
+            lassign $label net layer a b c d
+            dict lappend tracks $net [list [expr {$b + $lift}] [expr {$d + $lift}]]
+        }
+        set y [expr {$y + $y1 - $y0 + $beltank::rule::row_gap}]
+    }
+
+    # collectors at both ends: ref narrow, s and out wide enough for the tail's current
+    set m2 [lsearch -all -inline -exact -index 0 $shapes m2]
+    lassign [bbox $m2] t0 - t1 -
+    set top [expr {$y - $beltank::rule::row_gap}]
+    set labels {}
+    set collectors {}
+    foreach end {left right} {
+        set x [expr {$end eq "left" ? $t0 : $t1}]
+        set step [expr {$end eq "left" ? 1 : -1}]
+        foreach net {ref s out} {
+            set width [dict get $mirror_collector $net]
+            set a [expr {$end eq "left" ? $x : $x - $width}]
+            set b [expr {$a + $width}]
+            lappend shapes [list m3 $a 0 $b $top]
+            lappend collectors [list $net m3 $a 0 $b $top]
+            foreach span [dict get $tracks $net] {
+                lassign $span c d
+                lappend shapes [list via2 [expr {$a + 100}] [expr {$c + 100}] [expr {$b - 100}] [expr {$d - 100}]]
+            }
+            if {$end eq "left"} {
+                lappend labels [list $net m3 $a 0 $b [expr {min($top, 1000)}]]
+            }
+            set x [expr {$x + $step * ($width + $beltank::rule::m3_wide_space)}]
+        }
+    }
+    if {$type eq "p"} {
+        lassign [bbox $shapes] x0 y0 x1 y1
+        set nwell_pdiff $beltank::rule::nwell_pdiff
+        set shapes [linsert $shapes 0 [list nwell [expr {$x0 - $nwell_pdiff}] [expr {$y0 - $nwell_pdiff}] \
+                                           [expr {$x1 + $nwell_pdiff}] [expr {$y1 + $nwell_pdiff}]]]
+    }
+    # the collectors ride through finish as labels, which it moves with the shapes
+    set count [llength $labels]
+    set plan [finish $type [dict create shapes $shapes labels [concat $labels $collectors] \
+                              fingers [concat {*}$orders] track_width [tracks $w]] $ring $ring_width]
+    set moved [dict get $plan labels]
+    set last [expr {$count + [llength $collectors] - 1}]
+    set bars [dict create]
+    foreach bar [lrange $moved $count $last] {
+        dict lappend bars [lindex $bar 0] [lrange $bar 2 end]
+    }
+    set labels [concat [lrange $moved 0 [expr {$count - 1}]] [lrange $moved [expr {$last + 1}] end]]
+    set ports [dict create]
+    foreach label $labels {
+        dict set ports [lindex $label 0] [lrange $label 1 end]
+    }
+    dict set plan labels $labels
+    dict set plan ports $ports
+    dict set plan collectors $bars
     return $plan
 }
 
@@ -117,6 +240,9 @@ proc beltank::guard_ring_plan {params} {
     }
     set width [length guard_ring width [dict get $params width] \
                    $beltank::rule::ring_min "the width that holds a contact row"]
+    if {$width > $beltank::rule::ring_max} {
+        fail guard_ring width "= [dict get $params width] um is above [um $beltank::rule::ring_max] um"
+    }
     set ring [ring_plan $type $nm $width]
     return [dict create shapes [dict get $ring shapes] \
                 labels [list [concat bulk [dict get $ring label]]] \
@@ -167,6 +293,53 @@ proc beltank::draw {cell plan} {
             ::magic::box values [um $x0] [um $y0] [um $x1] [um $y1]
             ::magic::label $name c $layer
         }
+    }
+    ::magic::select clear
+}
+
+# The Metal2 track of a row plan that carries net, as {x0 y0 x1 y1}: the track that its
+# label starts.
+proc beltank::track_span {plan net} {
+    foreach label [dict get $plan labels] {
+        lassign $label name layer x0 y0 x1 y1
+        if {$name ne $net} continue
+        foreach shape [dict get $plan shapes] {
+            lassign $shape kind a b c d
+            if {$kind eq "m2" && $a == $x0 && $b == $y0 && $d == $y1} {
+                return [list $a $b $c $d]
+            }
+        }
+    }
+    error "beltank: the plan has no Metal2 track '$net'"
+}
+
+# Draws a plan with flattened PCells placed as child cells. placed holds {name x y} in nm,
+# the PCell's origin at x y; each NAME is read from gds/NAME.gds.
+proc beltank::draw_with_pcells {cell plan placed {gds build/pcell}} {
+    if {![in_magic]} {
+        error "beltank: drawing needs Magic"
+    }
+    set names [lsort -unique [lmap item $placed {lindex $item 0}]]
+    foreach name $names {
+        set file [file join $gds $name.gds]
+        if {![file readable $file]} {
+            error "beltank: no PCell '$name' at $file (make layout writes it)"
+        }
+    }
+    foreach name $names {
+        if {[::magic::cellname list exists $name] eq "0"} {
+            set readonly [::magic::gds readonly]
+            ::magic::gds readonly true
+            ::magic::gds read [file join $gds $name.gds]
+            ::magic::gds readonly $readonly
+        }
+    }
+    draw $cell $plan
+    ::magic::load $cell -silent
+    foreach item $placed {
+        lassign $item name x y
+        ::magic::box values [um $x] [um $y] [um $x] [um $y]
+        ::magic::getcell $name child 0 0 parent [um $x] [um $y]
     }
     ::magic::select clear
 }

@@ -1,0 +1,35 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PMOS ladder switch, 4 fingers of 5 um by 0.13 um} -160 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=p1 sig_type=std_logic lab=s}
+C {lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=g}
+C {lab_pin.sym} 20 30 0 1 {name=p3 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=bulk}
+C {lab_pin.sym} 220 -30 0 1 {name=p5 sig_type=std_logic lab=s}
+C {lab_pin.sym} 180 0 0 0 {name=p6 sig_type=std_logic lab=s}
+C {lab_pin.sym} 220 30 0 1 {name=p7 sig_type=std_logic lab=s}
+C {lab_pin.sym} 220 0 0 1 {name=p8 sig_type=std_logic lab=bulk}
+C {iopin.sym} -120 -160 0 0 {name=p9 lab=d}
+C {iopin.sym} -120 -140 0 0 {name=p10 lab=g}
+C {iopin.sym} -120 -120 0 0 {name=p11 lab=s}
+C {iopin.sym} -120 -100 0 0 {name=p12 lab=bulk}
