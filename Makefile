@@ -12,19 +12,22 @@ TESTBENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
 LIBRARY := $(wildcard lib/beltank/*.tcl)
 SPIRALS := $(shell awk '!/^#/ && NF { print $$1 }' layout/spirals.txt)
 RESISTORS := $(shell awk '!/^#/ && NF { print $$1 }' layout/resistors.txt)
+BUFFER_RESISTORS := $(shell awk '!/^#/ && NF { print $$1 }' layout/resistors_buffer.txt)
 PADS := $(shell awk '!/^#/ && NF { print $$1 }' layout/pads.txt)
 # cells that place a spiral get our own extracted netlist
-EXTRACTED := $(basename $(notdir $(shell grep -l 'beltank::spiral \|beltank::tank ' layout/*.tcl)))
+EXTRACTED := $(basename $(notdir $(shell grep -l 'beltank::spiral \|beltank::tank \|beltank::tank_plan ' layout/*.tcl)))
+# the vco's drawn subcells without a spiral, extracted the same way for the vco studies
+SUBCELLS := vco_pair vco_bias vco_buffer analog_pad
 
 GDS := $(CELLS:%=build/gds/%.gds)
 # KLayout's Python module for our own rule checks
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 NETLISTS := $(SCHEMATICS:%=build/schematic/%.spice)
 SPIRAL_GDS := $(SPIRALS:%=build/spiral/%.gds)
-RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds)
+RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds) $(BUFFER_RESISTORS:%=build/pcell/%.gds)
 PAD_GDS := $(PADS:%=build/pad/%.gds)
 
-.PHONY: all layout schematic extract models test unit check bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank clean
+.PHONY: all layout schematic extract models test unit check bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -33,29 +36,39 @@ layout: $(GDS)
 
 schematic: $(NETLISTS) $(TESTBENCHES:%=build/schematic/tb/%.spice)
 
-extract: $(EXTRACTED:%=build/extracted/%.spice)
+extract: $(EXTRACTED:%=build/extracted/%.spice) $(SUBCELLS:%=build/extracted/%.spice)
 
 models: models/spiral.lib
 
 models/spiral.lib: models/spiral_lib.tcl layout/spirals.txt $(LIBRARY)
 	tclsh models/spiral_lib.tcl layout/spirals.txt $@
 
+# The kit's PCell library writes each PCell's code through one fixed file in the temporary
+# folder, so KLayout runs in parallel need a temporary folder each.
+PCELL = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -b -r layout/pcell.py
+
 # the kit's PCell, flattened into a cell named after the spiral
 build/spiral/%.gds: layout/spirals.txt layout/pcell.py
 	@mkdir -p build/spiral build/log
-	klayout -b -r layout/pcell.py -rd kind=inductor3 -rd name=$* -rd table=layout/spirals.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
+	$(PCELL) -rd kind=inductor3 -rd name=$* -rd table=layout/spirals.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
 		|| { tail -5 build/log/$*.pcell.log; exit 1; }
 
 # the kit's rppd PCell, flattened into a cell named after the resistor
 build/pcell/%.gds: layout/resistors.txt layout/pcell.py
 	@mkdir -p build/pcell build/log
-	klayout -b -r layout/pcell.py -rd kind=rppd -rd name=$* -rd table=layout/resistors.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
+	$(PCELL) -rd kind=rppd -rd name=$* -rd table=layout/resistors.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
+		|| { tail -5 build/log/$*.pcell.log; exit 1; }
+
+# vco_buffer's own rppd, wider than the primitives take
+$(BUFFER_RESISTORS:%=build/pcell/%.gds): build/pcell/%.gds: layout/resistors_buffer.txt layout/pcell.py
+	@mkdir -p build/pcell build/log
+	$(PCELL) -rd kind=rppd -rd name=$* -rd table=layout/resistors_buffer.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
 		|| { tail -5 build/log/$*.pcell.log; exit 1; }
 
 # the kit's bondpad PCell, square and on TopMetal2 only
 build/pad/%.gds: layout/pads.txt layout/pcell.py
 	@mkdir -p build/pad build/log
-	klayout -b -r layout/pcell.py -rd kind=bondpad -rd name=$* -rd table=layout/pads.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
+	$(PCELL) -rd kind=bondpad -rd name=$* -rd table=layout/pads.txt -rd out=$@ > build/log/$*.pcell.log 2>&1 \
 		|| { tail -5 build/log/$*.pcell.log; exit 1; }
 
 build/gds/%.gds: layout/%.tcl $(LIBRARY) $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS)
@@ -64,8 +77,15 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.layout.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/log/$*.layout.log; exit 1; }
 
+# vco_bias and vco_buffer take their sizes from the vco's schematic generator, and the vco
+# places the drawn subcells
+build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/vco.gds: xschem/vco_sizes.tcl
+build/gds/vco.gds: build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/analog_pad.gds
+build/gds/vco_buffer.gds: layout/resistors_buffer.txt
+
 # xschem exits 1 without a netlist where HOME has no .xschem folder
-build/schematic/%.spice: xschem/%.sch
+# a cell's netlist holds its subcells, so any schematic or symbol can change it
+build/schematic/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 	@mkdir -p build/schematic $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 		-o $(CURDIR)/build/schematic -N $*.spice $< > /dev/null
@@ -79,6 +99,13 @@ build/schematic/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) $(wildcard 
 		-o $(CURDIR)/build/schematic/tb -N $*.spice $< > /dev/null
 	@grep -q '^Xdut ' $@ || { echo "$@: no Xdut"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+$(SUBCELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds extract/spiral_cell.tcl $(LIBRARY)
+	@mkdir -p build/extracted build/log
+	rm -f $@
+	printf 'set cell %s\nset require_spiral 0\nsource extract/spiral_cell.tcl\n' $* | magic -dnull -noconsole -rcfile $(MAGICRC) > build/log/$*.extract.log 2>&1
+	@test -s $@ || { tail -5 build/log/$*.extract.log; exit 1; }
+	@grep '^extract $*:' build/log/$*.extract.log
 
 build/extracted/%.spice: build/gds/%.gds extract/spiral_cell.tcl layout/spirals.txt $(LIBRARY)
 	@mkdir -p build/extracted build/log
@@ -94,13 +121,16 @@ test:
 	$(MAKE) -j2 bench
 	$(MAKE) signoff
 
-# our own latch-up distance and wide-line spacing on every built layout
+# our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every
+# built layout
 check: $(GDS)
 	@mkdir -p build/check
 	@$(PYTHON) checks/latchup.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) > build/check/latchup.txt; \
 		status=$$?; cat build/check/latchup.txt; exit $$status
 	@$(PYTHON) checks/wide_metal.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) > build/check/wide_metal.txt; \
 		status=$$?; cat build/check/wide_metal.txt; exit $$status
+	@$(PYTHON) checks/antenna.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) > build/check/antenna.txt; \
+		status=$$?; cat build/check/antenna.txt; exit $$status
 
 BENCH_CORNERS := typical slow_hot fast_cold
 BENCH := $(wildcard bench/*.tcl) signoff/vco.limits.toml models/spiral.lib
@@ -113,7 +143,7 @@ build/bench/vco_core/%.txt: build/schematic/vco_core.spice $(BENCH)
 	@mv $@.part $@
 	@grep -E '^$*\.(band|gain|worst)' $@
 
-unit: $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS) build/gds/prim_rf_pad.gds build/gds/prim_rf_pad_2.gds
+unit: $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS) build/gds/prim_rf_pad.gds build/gds/prim_rf_pad_2.gds build/gds/prim_rf_pad_3.gds
 	@mkdir -p build/log
 	tclsh tests/run.tcl > build/log/unit.log 2>&1; status=$$?; tail -1 build/log/unit.log; \
 		grep -E 'FAILED|^==== |^listed miss' build/log/unit.log; exit $$status
@@ -164,6 +194,18 @@ vco-study: build/schematic/vco_core.spice
 	tclsh bench/segment_gains.tcl typical build/bench/segment_gains 0.3 0.0 0.6 | tee build/study/segment_gains.txt
 
 # signoff's vco bench on the schematic at the crossings, outside CI
+# the load of vco_buffer on each tank node, on its schematic and on signoff's extraction
+buffer-input: schematic
+	@test -s build/signoff/vco/netlists/vco_buffer.spice || { echo "buffer-input: no extracted vco_buffer (make signoff)"; exit 1; }
+	@mkdir -p build/study
+	tclsh study/buffer_input.tcl build/schematic/vco_buffer.spice build/study/buffer_input/schematic | tee build/study/buffer_input_schematic.txt
+	tclsh study/buffer_input.tcl build/signoff/vco/netlists/vco_buffer.spice build/study/buffer_input/extracted | tee build/study/buffer_input_extracted.txt
+
+# the vco with the tank and every drawn subcell swapped for our extractions
+vco-extracted-cells: schematic extract
+	@mkdir -p build/study
+	tclsh study/vco_runs.tcl -tank extracted -subcells extracted build/study/vco_xcells | tee build/study/vco_xcells.txt
+
 vco-crossings: schematic
 	@mkdir -p build/study
 	tclsh study/vco_runs.tcl -corners study/crossings.toml build/bench/vco_crossings | tee build/study/vco_crossings.txt

@@ -7,6 +7,8 @@ import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
+from gds_cell import read_cell
+
 KIT = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech")
 CIRCLE_POINTS = 1024
 
@@ -84,22 +86,6 @@ def read_layer_file(path):
 
 
 # LAYOUT
-def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"{path} holds no cell {name}")
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path} holds no shapes")
-    return layout, cell
-
-
 # A layer with shapes but no area would pass silently, so it fails.
 def regions(layout, cell, numbers):
     shapes = {}
@@ -207,7 +193,7 @@ def largest_distance(nplus, ties):
 
 # CHECK
 def check_cell(path, name, numbers, limit):
-    layout, cell = read_cell(path, name)
+    layout, cell = read_cell(path, name, CheckError)
     nplus, ties = nplus_and_ties(layout, cell, regions(layout, cell, numbers))
     if nplus.is_empty():
         return True, "no N+ area outside NWell"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 12 come from the design review of our architecture ("Design review of the architecture"). Findings 13 to 15 come from a second reading of it and were not simulated by their author. Findings 16 to 19 come from the review of the distributed gate bias ("Review of the tank change"). The last column names the test or run that covers each finding, or says plainly that it is not built yet. Every finding that is not covered has a row in ``signoff/pending``.
+Findings 1 to 12 come from the design review of our architecture ("Design review of the architecture"). Findings 13 to 15 come from a second reading of it and were not simulated by their author. Findings 16 to 19 come from the review of the distributed gate bias ("Review of the tank change"), and findings 20 to 24 from the review of the vco layout and the gate bias's second pass ("Review of the vco layout and the gate bias's second pass"). The last column names the test or run that covers each finding, or says plainly that it is not built yet. Every finding that is not covered has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - A complementary core with a PMOS tail leaves the tail in triode at slow_hot and cannot start at tune 0 V.
      - high
      - NMOS-only pair, PMOS tail into the centre tap of the three-terminal spiral.
-     - On the schematic. ``bench/loop_gain.tcl`` gives the tail 0.578 V source-drain (Vdsat 0.288 V) and 2.235 mA at slow_hot and tune 0 V, and ``make bench`` starts the core there in 12.6 ns. At the ss, -40 C, 1.08 V crossing (``study/crossings.toml``) it starts in 6.4 ns (``doc/vco_design.md``). The vco bench with the enable is not built yet.
+     - On the schematic. ``bench/loop_gain.tcl`` gives the tail 0.578 V source-drain (Vdsat 0.288 V) and 2.235 mA at slow_hot and tune 0 V, and ``make bench`` starts the core there in 12.6 ns. At the ss, -40 C, 1.08 V crossing (``study/crossings.toml``) it starts in 6.4 ns (``doc/vco_design.md``). signoff's vco bench, with the enable, starts it in 23.7 ns at slow_hot and 17.3 ns at that crossing.
    * - 2
      - sg13_hv_svaricap stops a transient above about 52 C, so every slow_hot run would be void.
      - high
      - The SVaricap is not used. The varactors are inversion-mode sg13_lv_nmos or sg13_lv_pmos banks.
-     - On the schematic. ``make bench`` runs the core with its sg13_lv_nmos banks at slow_hot (125 C) and tune 1.2 V to 75 ns, 1953.1 MHz, and at every other tuning point.
+     - On the schematic. ``make bench`` runs the core with its sg13_lv_nmos banks at slow_hot (125 C) and tune 1.2 V to 75 ns, 1953.6 MHz, and at every other tuning point.
    * - 3
      - With SVaricap units and a large core the band misses 1.80 to 1.90 GHz at the corners.
      - high
      - Smaller NMOS-only core, AC-coupled MOS varactors, a band budget with buffer, pads and wiring included.
-     - Partly. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 67.4, 53.1 and 49.8 MHz of margin at typical, slow_hot and fast_cold, and the four crossings in ``study/crossings.toml`` with 12.2 MHz or more (``doc/vco_design.md``). The buffer's load is an estimate, and the extracted run is not built yet.
+     - Partly. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 79.5, 53.6 and 60.9 MHz of margin at typical, slow_hot and fast_cold, and the four crossings in ``study/crossings.toml`` with 23.8 MHz or more (``doc/vco_design.md``). signoff's vco bench, with the buffer, covers it on the schematic with 37.2 MHz or more at the three corners. The vco's layout and its extracted run are not built yet.
    * - 4
      - A buffer that switches fully still gives 0.71 to 0.76 Vpp with half the core tail, so the half-tail fault is not caught.
      - high
      - Degenerated class-A buffer, the patch run on the schematic at all corners first, a second fault that halves the buffer tail. A fault the design still passes stays listed.
-     - On the schematic. The buffer is a degenerated class-A pair, and ``tests/faults/half_tail.patch`` and ``half_buffer_tail.patch`` are [[fault]] entries that ``signoff run`` counts as caught: both fail pad_swing at slow_hot (no start, and 0.398 Vpp). At typical and fast_cold the design still meets the row with either tail halved (0.559 to 1.029 Vpp), which ``signoff/pending`` lists. The layout run is not built yet.
+     - On the schematic. The buffer is a degenerated class-A pair, and ``tests/faults/half_tail.patch`` and ``half_buffer_tail.patch`` are [[fault]] entries that ``signoff run`` counts as caught: both fail pad_swing at slow_hot (no start, and 0.387 Vpp). At typical and fast_cold the design still meets the row with either tail halved (0.548 to 0.998 Vpp), which ``signoff/pending`` lists. The layout run is not built yet.
    * - 5
      - Under a layout fault a testbench can probe only nets labelled in the top cell.
      - medium
@@ -46,7 +46,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - Start-up counted from the enable edge includes 32 ns of mirror turn-on, and a kick at the edge decays before the core has gain.
      - medium
      - Mirror gate precharged from en so the tail settles within 10 ns at slow_hot. The kick comes when the tail reaches 90 %.
-     - On the schematic. C2 precharges the mirror gate from enb, and the tail reaches 90 % in 0.96 ns at slow_hot (2.38 ns at worst over the mismatch samples, 5.99 ns at the ff, 125 C, 1.08 V crossing). The vco bench measures that time in a first run and kicks the tank at it, and start-up counted from the en edge is 23.2 ns at slow_hot (``doc/vco_design.md``). The layout run is not built yet.
+     - On the schematic. C2 precharges the mirror gate from enb, and the tail reaches 90 % in 0.93 ns at slow_hot (1.19 ns at worst over the mismatch samples, 5.99 ns at the ff, 125 C, 1.08 V crossing). The vco bench measures that time in a first run and kicks the tank at it, and start-up counted from the en edge is 23.7 ns at slow_hot (``doc/vco_design.md``). The layout run is not built yet.
    * - 8
      - A guard-ring check that accepts any enclosing ring of the right type misses a removed inner ring.
      - medium
@@ -61,7 +61,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - Rp falls with the square of frequency, to 0.86 of its value at the bottom of the band.
      - medium
      - The pair is sized for start-up at slow_hot and tune 0 V.
-     - Partly. The pair is now 120 um on a 1:50 tail. ``bench/loop_gain.tcl`` gives a loop gain of 1.32 at slow_hot and tune 0 V, at 1677 MHz where Rp is lowest, and ``make bench`` a start-up of 12.6 ns there. With the first 80 um pair and 1:40 tail the loop gain was 1.04 and start-up 63 ns. The vco bench's startup row is not built yet.
+     - Partly. The pair is now 120 um on a 1:50 tail. ``bench/loop_gain.tcl`` gives a loop gain of 1.31 at slow_hot and tune 0 V, at 1662 MHz where Rp is lowest, and ``make bench`` a start-up of 12.6 ns there. With the first 80 um pair and 1:40 tail the loop gain was 1.04 and start-up 63 ns. signoff's vco bench meets the startup row on the schematic with 23.7 ns at slow_hot. The layout run is not built yet.
    * - 11
      - Magic's generators for the SVaricap and the spiral give layouts that the kit's KLayout deck refuses.
      - high
@@ -86,12 +86,12 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - Varactor gates biased from vddc can see about 1.7 V peak across 1.2 V oxide at fast_cold and tune 0 V, which no row or testbench watches.
      - medium
      - Rule for the tank: gate bias and coupling ratio are chosen so that the peak gate-to-tune voltage stays within the device rating, and the vco testbench prints that peak at tune 0 V at every corner.
-     - Partly. ``make bench`` prints the gate peaks at every tuning point and corner beside 1.32 V. Settled, tune 0 V gives 1.027, 0.852 and 1.163 V at typical, slow_hot and fast_cold. The vco bench is not built yet, pending as plan:case:varactor_oxide.
+     - On the schematic. ``make bench`` prints the gate peaks at every tuning point and corner beside 1.32 V. Settled, tune 0 V gives 1.045, 0.867 and 1.183 V at typical, slow_hot and fast_cold. signoff's vco bench prints every gate's peaks from the en edge at both ends of the tune range, at every corner and mismatch sample, and ``make vco-crossings`` at the crossings. The largest is 1.318 V (``doc/vco_design.md``, section Oxide).
    * - 16
      - A gate tap near VDD plus the swing coupled through cap_cmim peaked at 1.63 V against the channel at fast_cold.
      - high
      - Every tap plus its coupled peak stays at or below 1.32 V against channel and body at fast_cold.
-     - On the schematic. ``make bench`` prints the peaks at tune 0 and 1.2 V and every step between, at every corner. With the top tap at 0.70 of vddc the worst settled peak is 1.274 V at fast_cold. At turn-on tune stands up to 1.49 V above the lowest gate, which is listed as plan:case:varactor_turn_on.
+     - On the schematic. ``make bench`` prints the peaks at tune 0 and 1.2 V and every step between, at every corner. With the top tap at 0.713 of vddc the worst settled peak is 1.293 V at fast_cold. The turn-on figures are the vco bench's (finding 20).
    * - 17
      - Eight segments made the vco transients too slow for the CI budget.
      - high
@@ -106,4 +106,29 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - A 98 kohm ladder drew 12.2 uA with en low, and the gates settled too slowly for the bench's window.
      - medium
      - The ladder is switched by en, the gate network settles well inside the start-up window, and the frequency is measured after it.
-     - Partly. The ladder has its switch at the top, driven from en. ``make bench`` prints the settling time of every segment and measures the frequency only after it: 45.3 ns at worst (slow_hot), inside the 75 ns transient but not well inside the 50 ns window, listed as plan:case:bias_settling. The en-low current is the vco bench's figure and is not built yet.
+     - On the schematic. The ladder has its switch at the top, driven from en. Both benches print the settling time of every segment and measure the frequency only after it. The rule that the gates settle inside the start-up window was struck (finding 21). signoff's vco bench read the frequency after the gates settled in every run, at most 46.5 ns after the edge (slow_hot), and prints the en-low current, 0.094 uA at worst.
+   * - 20
+     - A weak always-on ladder holds the common-mode step on the gates for microseconds, and the core bench, which starts with the tail on, overstates the turn-on stress.
+     - high
+     - The ladder stays switched by en. The turn-on stress is the vco bench's, from the en edge, at every corner, sample and the ff, 125 C, 1.08 V crossing. A peak above 1.32 V is mended or listed.
+     - On the schematic. signoff's vco bench prints every gate's peaks against body and channel from the en edge at tune 0 and 1.2 V, at the three corners with eight samples each (``signoff sim signoff/vco.toml vco --schematic``), and ``make vco-crossings`` at the four crossings. It first gave 1.326 V of tune above the lowest gates at fast_cold. Lengthening the lowest ladder resistor from 3.25 to 4.0 um, one of five changes tried, brought the largest figure to 1.314 V, 1.317 V once the schematic was split into subcells, 1.316 V with the buffer's present sizes and 1.318 V with the precharge capacitor C2 grown to 32.5 um, with no gate above the rating (``doc/vco_design.md``, section Oxide). The layout run is not built yet.
+   * - 21
+     - Holding the swing back until the gates settle breaks the start-up row at slow_hot.
+     - high
+     - Struck, with the rule that the gates settle before 90 % amplitude. The frequency is read only after they have settled.
+     - On the schematic. The swing grows as soon as the tail is on, start-up from the en edge is 23.7 ns at slow_hot, and the frequency is read after the slowest gate has settled within 5 mV, at most 46.5 ns after the edge in every vco bench run.
+   * - 22
+     - The kit's dantenna and dpantenna models scale their series resistance with area, so the pad bench sees only a fraction of the junction capacitance, and diodes grown on its figure would add about 0.5 pF. No clamp from vddb to vss gives a positive zap from the pad to vss a path.
+     - high
+     - The diodes are sized on the junction alone, the pad bench prints both figures, and the ESD estimate names the missing clamp.
+     - On the extracted analog_pad. The pad bench repeats every level with the diode models' series resistance set to 0 and prints added_cap_junction_ff beside the row's added_cap_ff. The diodes are 40 um by 1.1 um stripes: 144.7 fF with the junctions alone at worst (slow_hot) and 88.5 fF as modelled, held against hand sums in ``doc/analog_pad.md`` and in the bench's tests. The ESD estimate (some 2.8 kV HBM by perimeter) names the missing clamp, which ``signoff/pending`` lists, as it lists the rings that are not yet sized for the discharge current.
+   * - 23
+     - An extraction keeps the tied-off dummies of the pairs and mirrors, whose drain and source share a node, and a bench that takes every MOS with drain and source on one node as a varactor would count more than eight on the extracted vco, or, if loosened, miss a lost varactor.
+     - medium
+     - Varactors are found by drain and source on tune and the gate on a resistor of the same subcircuit.
+     - Partly. ``bench/varactor.tcl`` finds them so, and tests/vco.tcl refuses a copy of the vco with one varactor deleted (7 of 8) and counts eight with tied-off dummies added on vss, vddc and tune, the forms that our extraction writes (``make extract`` of prim_tank, vco_pair and vco_buffer). On the vco with the tank and every drawn subcell extracted (``make vco-extracted-cells``) the bench found its eight varactors at the three corners. The extracted vco itself is not drawn yet.
+   * - 24
+     - The CI line leaves out its costliest runs: the noise bench's long transient, the extracted vco's transients and a layout fault that rebuilds and re-extracts the vco.
+     - medium
+     - Each is timed under ``taskset -c 0,1`` before it enters CI; the noise transient runs outside CI.
+     - Partly. One 75 ns transient of the vco with the tank and every drawn subcell extracted took 9.0 s and 6.8 s (typical, tune 0.6 V, ``doc/vco_design.md``), so the vco bench's 81 transients would take about 11 min on one core. The whole extracted vco, its layout fault and the noise bench are not built, so they are not timed.

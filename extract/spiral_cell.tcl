@@ -1,6 +1,7 @@
 # printf 'set cell NAME\nsource extract/spiral_cell.tcl\n' | magic -dnull -noconsole -rcfile MAGICRC
 # gds, out and work may be set too; they default to build/gds/NAME.gds,
-# build/extracted/NAME.spice and build/extract/NAME.
+# build/extracted/NAME.spice and build/extract/NAME. With require_spiral 0 a cell without a
+# spiral is extracted too, as Magic's netlist with its finger rows folded.
 lappend auto_path [file join [pwd] lib]
 package require beltank
 
@@ -77,6 +78,12 @@ if {![info exists cell]} {
     exit 2
 }
 set root [pwd]
+if {![info exists require_spiral]} {
+    set require_spiral 1
+}
+if {$require_spiral ni {0 1}} {
+    stop "require_spiral must be 0 or 1, not '$require_spiral'"
+}
 foreach {name value} [list gds build/gds/$cell.gds out build/extracted/$cell.spice work build/extract/$cell] {
     if {![info exists $name]} {
         set $name $value
@@ -116,7 +123,7 @@ dict for {name params} $spirals {
     }
 }
 select clear
-if {![llength $placed]} {
+if {![llength $placed] && $require_spiral} {
     stop "holds no spiral of layout/spirals.txt"
 }
 
@@ -180,6 +187,11 @@ set lines [list "* $cell, extracted by the project with extract/spiral_cell.tcl"
     "* Magic's extraction with the spirals taken out; each spiral is inductor3 with shunt=0," \
     "* and Magic's capacitance of its metal on the substrate network of models/spiral.lib." \
     ".subckt $cell [join $ports]"]
+if {![llength $placed]} {
+    set lines [list "* $cell, extracted by the project with extract/spiral_cell.tcl" \
+        "* Magic's extraction with its finger rows folded; the cell holds no spiral." \
+        ".subckt $cell [join $ports]"]
+}
 lappend lines {*}$wiring
 set number 0
 foreach spiral $wired {

@@ -6,20 +6,7 @@ set latchup_below [file join $latchup_folder latchup_limit_below.gds]
 # Exit status, printed lines and error text of one run of the check.
 proc latchup_run {args} {
     global latchup_folder latchup_check latchup_python
-    set errors [file join $latchup_folder latchup_stderr.txt]
-    set status 0
-    if {[catch {exec $latchup_python $latchup_check {*}$args 2> $errors} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    set channel [open $errors r]
-    set message [string trim [read $channel]]
-    close $channel
-    return [list $status [split $output \n] $message]
+    command_run [file join $latchup_folder latchup_stderr.txt] [list $latchup_python $latchup_check] {*}$args
 }
 
 # Result of one case as {figure-or-text area status verdict}, where verdict is the first

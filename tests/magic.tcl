@@ -77,12 +77,12 @@ set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 # Runs extract/spiral_cell.tcl on a cell written to build/unit, in a Magic of
 # its own, and returns its exit status and its last line of its own.
-proc own_extraction {cell} {
+proc own_extraction {cell {settings ""}} {
     global rc
     load $cell -silent
     select top cell
     gds write build/unit/$cell.gds
-    set script "set cell $cell\nset gds build/unit/$cell.gds\nset out build/unit/$cell.spice\n"
+    set script "set cell $cell\nset gds build/unit/$cell.gds\nset out build/unit/$cell.spice\n$settings"
     append script "set work build/unit/extract_$cell\nsource extract/spiral_cell.tcl\n"
     set status [catch {exec magic -dnull -noconsole -rcfile $rc << $script 2>@1} output]
     return [list $status [said $output]]
@@ -125,6 +125,19 @@ test extract-no-spiral {a cell without a spiral stops the extraction} {
     list $status $last
 } {1 {extract try_xpair_n: holds no spiral of layout/spirals.txt}}
 
+# try_xpair_n: eight fingers of 10 um a device and two dummies at each end
+test extract-no-spiral-allowed {with require_spiral 0 a cell without a spiral gives Magic's netlist, its rows folded} {
+    lassign [own_extraction try_xpair_n "set require_spiral 0\n"] status last
+    set devices [lsearch -all -inline -regexp [netlist build/unit/try_xpair_n.spice] {^X}]
+    list $status $last [llength $devices] [llength [lsearch -all -glob $devices {* w=80u l=0.13u ng=8}]] \
+        [llength [lsearch -all -glob $devices {X* s s s bulk sg13_lv_nmos w=40u l=0.13u ng=4}]]
+} {0 {extract try_xpair_n: 0 spirals, 0 fF of spiral metal} 3 2 1}
+
+test extract-spiral-garbled {require_spiral other than 0 or 1 stops the extraction} {
+    lassign [own_extraction try_xpair_n "set require_spiral maybe\n"] status last
+    list $status $last
+} {1 {extract try_xpair_n: require_spiral must be 0 or 1, not 'maybe'}}
+
 test extract-no-gds {a missing GDS stops the extraction} {
     set status [catch {exec magic -dnull -noconsole -rcfile $rc << "set cell nocell\nsource extract/spiral_cell.tcl\n" 2>@1} output]
     list $status [said $output]
@@ -134,7 +147,7 @@ test extract-no-gds {a missing GDS stops the extraction} {
 # signoff's lvs refuses a schematic that holds no device, so this stands in for the
 # rf_pad sample cells: Magic's extraction of the written GDS names both pad and vss, so
 # neither is shorted to the other, and holds no device.
-foreach cell {prim_rf_pad prim_rf_pad_2} {
+foreach cell {prim_rf_pad prim_rf_pad_2 prim_rf_pad_3} {
     test pad-nets-$cell "$cell extracts as pad and vss, apart and without a device" {
         set work [file join [pwd] build unit pad_$cell]
         file delete -force $work
@@ -156,6 +169,22 @@ foreach cell {prim_rf_pad prim_rf_pad_2} {
         list [lsort -unique [lsearch -all -inline -regexp $nodes {^(pad|vss)$}]] [llength $devices]
     } {{pad vss} 0}
 }
+
+# PCELLS PLACED WITH A PLAN
+# rl0 is 2 um wide and 4 um long, its Metal1 pads reach 0.43 um beyond the body's ends
+test pcells-placed {a PCell lands with its origin at the given place} {
+    beltank::draw_with_pcells try_pcells {shapes {{m1 0 0 1000 1000}} labels {}} {{rl0 5000 2000}}
+    load try_pcells -silent
+    select top cell
+    set children [cellname list children try_pcells]
+    select cell [lindex [instance list children] 0]
+    list $children [box values]
+} {rl0 {5 1.57 7 6.43}}
+
+test pcells-missing {a PCell without its GDS stops the drawing and writes no cell} {
+    set failed [catch {beltank::draw_with_pcells try_pcells_none {shapes {} labels {}} {{nothing 0 0}}} message]
+    list $failed [string match "beltank: no PCell 'nothing' at *" $message] [cellname list exists try_pcells_none]
+} {1 1 0}
 
 # the DRC query above must see a planted error
 test drc-probe {a 0.1 um Metal1 line is an error} {

@@ -193,6 +193,53 @@ test ports-inside {every port lies inside the cell} {
     set inside
 } 1
 
+# MIRROR IN ROWS
+set rows_tail [beltank::mirror_plan {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2 rows 3}]
+
+test rows-orders {three rows of 17 pairs, the reference pair in the middle row, each row symmetric} {
+    set orders [dict get $rows_tail order]
+    list [lmap order $orders {llength $order}] [lmap order $orders {count R $order}] \
+        [lmap order $orders {expr {$order eq [lreverse $order]}}]
+} {{17 17 17} {0 1 0} {1 1 1}}
+
+test rows-even {two middle rows share the reference pairs of a mirror of four rows} {
+    set orders [dict get [beltank::mirror_plan {type n w 2 l 1 fingers 4 ratio 5 rows 4}] order]
+    lmap order $orders {count R $order}
+} {0 1 1 0}
+
+test rows-collectors {ref, s and out each have a Metal3 collector at both ends, s and out 2 um wide} {
+    dict map {net bars} [dict get $rows_tail collectors] {
+        list [llength $bars] [lsort -unique [lmap bar $bars {expr {[lindex $bar 2] - [lindex $bar 0]}}]]
+    }
+} {ref {2 500} s {2 2000} out {2 2000}}
+
+test rows-vias {each collector has one Via2 field in each of the three rows} {
+    set vias [lsearch -all -inline -exact -index 0 [dict get $rows_tail shapes] via2]
+    dict map {net bars} [dict get $rows_tail collectors] {
+        lmap bar $bars {
+            lassign $bar x0 y0 x1 y1
+            set inside 0
+            foreach via $vias {
+                lassign $via - a b c d
+                if {$a >= $x0 && $c <= $x1 && $b >= $y0 && $d <= $y1} {incr inside}
+            }
+            set inside
+        }
+    }
+} {ref {3 3} s {3 3} out {3 3}}
+
+test rows-ports {a mirror in rows has its ref, s and out ports on the left collectors} {
+    set ports [dict get $rows_tail ports]
+    list [lsort [dict keys $ports]] [lmap net {ref s out} {lindex [dict get $ports $net] 0}] \
+        [lmap net {ref s out} {expr {[lrange [dict get $ports $net] 1 1] eq [lrange [lindex [dict get $rows_tail collectors] [expr {[lsearch {ref s out} $net] * 2 + 1}] 0] 0 0]}}]
+} {{bulk out ref s} {m3 m3 m3} {1 1 1}}
+
+test rows-one {rows 1 draws the single row as before, without collectors} {
+    set one [beltank::mirror_plan {type p w 4 l 0.5 fingers 2 ratio 56 dummies 2 rows 1}]
+    set plain [beltank::mirror_plan {type p w 4 l 0.5 fingers 2 ratio 56 dummies 2}]
+    list [expr {[dict get $one shapes] eq [dict get $plain shapes]}] [dict exists $one collectors]
+} {1 0}
+
 test ports-mirror {mirror ports} {
     lsort [dict keys [dict get [beltank::mirror_plan $tail] ports]]
 } {bulk out ref s}
@@ -226,16 +273,23 @@ set cases {
     ratio-fraction  mirror {type p w 4 l 0.5 fingers 2 ratio 2.5}      {mirror: ratio = '2.5' is not a whole number}
     ratio-zero      mirror {type p w 4 l 0.5 fingers 2 ratio 0}        {mirror: ratio = 0 is below 1}
     ratio-high      mirror {type p w 4 l 0.5 fingers 2 ratio 101}      {mirror: ratio = 101 is above 100}
+    rows-zero       mirror {type p w 4 l 0.5 fingers 2 ratio 50 rows 0} {mirror: rows = 0 is below 1}
+    rows-high       mirror {type p w 4 l 0.5 fingers 2 ratio 50 rows 5} {mirror: rows = 5 is above 4}
+    rows-uneven     mirror {type p w 4 l 0.5 fingers 2 ratio 50 rows 2} {mirror: rows = 2 does not divide the 51 pairs*}
+    rows-reference  mirror {type p w 4 l 0.5 fingers 2 ratio 3 rows 2}  {mirror: rows = 2 splits the 1 reference pairs unevenly*}
+    rows-order      mirror {type p w 4 l 0.5 fingers 4 ratio 1 rows 2}  {mirror: rows = 2 leaves no symmetric order in a middle row*}
     ratio-asymmetric mirror {type p w 4 l 0.5 fingers 2 ratio 3}       {mirror: ratio = 3 with fingers = 2 leaves no symmetric order*}
     dummies-zero    xpair  {type n w 10 l 0.13 fingers 4 dummies 0}    {xpair: dummies = 0 is below 1}
     dummies-high    mirror {type p w 4 l 0.5 fingers 2 ratio 4 dummies 5} {mirror: dummies = 5 is above 4}
     ring-flag       xpair  {type n w 10 l 0.13 fingers 4 ring 2}       {xpair: ring = '2' must be 0 or 1}
     ring-width      xpair  {type n w 10 l 0.13 fingers 4 ring_width 0.295} {xpair: ring_width = 0.295 um is below 0.3 um*}
+    ring-wide       mirror {type p w 4 l 0.5 fingers 2 ratio 4 ring_width 2.005} {mirror: ring_width = 2.005 um is above 2.000 um}
     box-short       guard_ring {type p box {0 0 4}}                    {guard_ring: box = '0 0 4' must be four numbers*}
     box-text        guard_ring {type p box {0 0 4 x}}                  {guard_ring: box = '0 0 4 x' must be four numbers*}
     box-small       guard_ring {type p box {0 0 0.295 4}}              {guard_ring: box = '0 0 0.295 4' must be at least 0.3 um*}
     ring-type       guard_ring {type x box {0 0 4 4}}                  {guard_ring: type = 'x' must be one of n, p}
     ring-narrow     guard_ring {type n box {0 0 4 4} width 0.295}      {guard_ring: width = 0.295 um is below 0.3 um*}
+    ring-broad      guard_ring {type n box {0 0 4 4} width 2.005}      {guard_ring: width = 2.005 um is above 2.000 um}
     ring-missing    guard_ring {type n}                                {guard_ring: box is missing}
 }
 foreach {name kind params pattern} $cases {
@@ -253,13 +307,65 @@ set accepted {
     fingers-max xpair  {type n w 10 l 0.13 fingers 64}
     ratio-max   mirror {type p w 4 l 0.5 fingers 2 ratio 100}
     ratio-one   mirror {type p w 4 l 0.5 fingers 4 ratio 1}
+    rows-tail   mirror {type p w 4 l 0.5 fingers 2 ratio 50 rows 3}
+    rows-max    mirror {type n w 2 l 1 fingers 4 ratio 5 rows 4}
     ring-width  xpair  {type n w 10 l 0.13 fingers 4 ring_width 0.3}
+    ring-wide   mirror {type p w 4 l 0.5 fingers 2 ratio 4 ring_width 2}
+    ring-broad  guard_ring {type n box {0 0 4 4} width 2}
     box-small   guard_ring {type p box {0 0 0.3 4}}
 }
 foreach {name kind params} $accepted {
     test limit-$name "accepted: $params" {
         refusal [list beltank::${kind}_plan $params]
     } {no error}
+}
+
+# Exit status, printed lines and error text of one run of command with args; the error
+# text goes through the file errors. Only a child's exit status is taken as a result.
+proc command_run {errors command args} {
+    set status 0
+    if {[catch {exec {*}$command {*}$args 2> $errors} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set channel [open $errors r]
+    set message [string trim [read $channel]]
+    close $channel
+    return [list $status [split $output \n] $message]
+}
+
+# The primitive and parameters that layout/NAME.tcl draws with one of kinds, as {kind params}.
+# The script runs in an interpreter of its own, in which the drawing calls only record
+# their arguments.
+proc layout_sample {name kinds} {
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $::root lib]]
+    $child eval {
+        package require beltank
+        set ::drawn {}
+        proc gds {args} {}
+        proc quit {args} {}
+    }
+    foreach kind $kinds {
+        $child eval [list proc beltank::$kind {cell params args} "lappend ::drawn $kind \$cell \$params"]
+    }
+    set here [pwd]
+    cd $::root
+    set status [catch {$child eval [list source [file join layout $name.tcl]]} message]
+    cd $here
+    set drawn [$child eval {set ::drawn}]
+    interp delete $child
+    if {$status} {
+        error "layout/$name.tcl: $message"
+    }
+    if {[llength $drawn] != 3 || [lindex $drawn 1] ne $name} {
+        error "layout/$name.tcl does not draw exactly one [join $kinds { or }] named $name"
+    }
+    return [list [lindex $drawn 0] [lindex $drawn 2]]
 }
 
 source [file join $root tests spiral.tcl]
@@ -273,6 +379,13 @@ source [file join $root tests pad.tcl]
 source [file join $root tests pad_layout.tcl]
 source [file join $root tests wide_metal.tcl]
 source [file join $root tests latchup.tcl]
+source [file join $root tests antenna.tcl]
+source [file join $root tests device.tcl]
+source [file join $root tests ladder.tcl]
+source [file join $root tests mim.tcl]
+source [file join $root tests cuts.tcl]
+source [file join $root tests buffer_input.tcl]
+source [file join $root tests vco_runs.tcl]
 
 foreach line $listed_misses {
     puts "listed miss: $line"

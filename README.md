@@ -11,11 +11,13 @@ The specification is `signoff/vco.limits.toml`. What is not met yet is listed in
 | guard_ring, xpair, mirror primitives | drawn, four sample cells pass DRC, LVS and PEX |
 | spiral (the kit's inductor3 PCell), its model and our extraction | two sample cells pass DRC, LVS and PEX |
 | VCO core and tank on the schematic (`xschem/vco_core.sch`) | band covered at the three corners in the core bench (`doc/vco_design.md`) |
-| vco on the schematic (`xschem/vco.sch`): buffer, enable, pad diodes | signoff's vco bench meets band, core_current, pad_swing and startup on the schematic; no layout yet |
+| vco on the schematic (`xschem/vco.sch`): vco_pair, vco_bias, prim_tank, vco_buffer and two analog_pad cells | signoff's vco bench meets band, core_current, pad_swing and startup on the schematic |
 | varactor_array primitive and the tank cell (spiral, varactors, fixed capacitor) with our extraction | two array sample cells and prim_tank pass DRC, LVS and PEX |
 | rf_pad primitive and the analog_pad cell (pad, dantenna, dpantenna) | pass DRC and PEX; analog_pad passes LVS, the bare pads wait on a tool row; pad_capacitance met after extraction (`doc/analog_pad.md`) |
-| vco layout, tg_mux cell | not built |
-| mux testbench | not built; every vco row stays pending until the vco layout exists |
+| vco_pair (pair and tail mirror in three rows), vco_bias (enable, precharge capacitor and gate-bias ladder), vco_buffer (mirror-image buffer, 1:80 tail) | drawn; pass DRC, LVS and PEX (`doc/vco_layout.md`) |
+| vco top cell | drawn; passes DRC, LVS and PEX on our extraction in a configuration of its own; the rows are still judged on the schematic (`signoff/pending`) |
+| tg_mux cell | not built |
+| mux testbench | not built; every vco row stays pending until signoff judges the rows on the vco's extraction |
 
 ## Set-up and use
 
@@ -23,11 +25,11 @@ The machine needs Magic, xschem, netgen, KLayout, ngspice, the IHP SG13G2 kit in
 
 ```
 make          # every layout (build/gds) and schematic netlist (build/schematic)
-make extract  # our own extracted netlist of each cell with a spiral or a tank (build/extracted)
+make extract  # our own extracted netlist of each cell with a spiral or a tank, and of the vco's subcells (build/extracted)
 make models   # models/spiral.lib from layout/spirals.txt
 make bench    # the VCO core bench at typical, slow_hot and fast_cold (build/bench/vco_core)
-make vco-study vco-crossings tank-ac vco-extracted-tank   # studies outside make test
-make check    # our own latch-up distance and wide-line spacing on every layout (build/check)
+make vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input   # studies outside make test
+make check    # our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every layout (build/check)
 make test     # unit tests, make check, the core bench, then signoff run signoff/vco.toml
 ```
 
@@ -42,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `models/` | the spiral model and its generator |
 | `extract/` | our own extraction of cells that hold a spiral |
 | `checks/` | our own measurements of the kit's latch-up distance and wide-line spacing (`doc/checks.md`) |
-| `xschem/` | one schematic per cell, netlisted with the kit's xschemrc; `vco_core.sch` and `vco.sch` are written by their `.tcl` generators; testbenches in `xschem/tb/` |
+| `xschem/` | one schematic per cell, netlisted with the kit's xschemrc; `vco.tcl` writes `vco.sch` and its subcells' schematics and symbols, `vco_core.tcl` the core bench's cell, both from `vco_sizes.tcl`; testbenches in `xschem/tb/` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `bench/` | signoff's vco and pad benches (`vco.tcl`, `pad.tcl`), the VCO core bench, their measurements, the varactors' series resistance, the loop-gain and segment-gain studies |
 | `tests/` | tcltest cases for the primitives and the benches, in tclsh and in Magic; test inputs in `tests/cases/`, the planted faults in `tests/faults/` |

@@ -1,6 +1,6 @@
 # Own rule checks
 
-Two of the kit's rules are also measured by scripts of our own, on every layout that `make` builds. `make check` runs both in KLayout's Python module on each `build/gds/CELL.gds`, writes `build/check/latchup.txt` and `build/check/wide_metal.txt`, prints them, and fails on a violation or on any input it cannot read. `make test` runs it after the unit tests and before signoff, so a violation fails CI.
+Two of the kit's rules are also measured by scripts of our own, on every layout that `make` builds, and the kit's antenna rules, which signoff's drc leaves out, are run by the kit's own runner. `make check` runs all three in KLayout's Python module on each `build/gds/CELL.gds`, writes `build/check/latchup.txt`, `build/check/wide_metal.txt` and `build/check/antenna.txt`, prints them, and fails on a violation or on any input it cannot read. `make test` runs it after the unit tests and before signoff, so a violation fails CI.
 
 Both read the kit's own files for layer numbers and rule values and hard-code no layer. A missing or unreadable GDS, a GDS without the named cell, a layer that the kit's files do not name, or a layer with shapes but no area all stop the check with a message and a non-zero status.
 
@@ -34,6 +34,14 @@ Exemptions, the same as the kit's:
 The kit shields its spacing check, which hides a second wide line and a notch inside one polygon. Ours measures without shielding, so it is stricter there. Distances are taken in floating point and rounded down, so a slanted space just short of a limit does not pass on rounding.
 
 By hand, for the test case `space-under-a`: on Metal1 the left line is 0.5 um wide and both lines run 5 um, so 0.22 um applies, and the space is 0.715 - 0.5 = 0.215 um, a margin of -0.005 um. The check reports -0.005 um and fails.
+
+## Antenna rules
+
+`checks/antenna.py GDS CELL ...` runs the kit's `run_drc.py --antenna_only` on one cell at a time, each in its own folder `build/check/antenna/CELL`, which is emptied first so that an old report is never read again, and reads the report that the run leaves there. The runner's default settings are kept. A cell fails on any marker. A marker names its rule and the centre of the marked gate in um, and the subcell it lies in where it is not the top cell. A gate over a limit is marked once for every cumulative metal step at and above the layer where the limit is crossed, so one long Metal1 wire on a gate gives seven Ant.b markers. The check also fails when PDK_ROOT is not set, when a GDS is missing, unreadable or lacks the cell, when the run leaves no report or one that cannot be parsed, when the report is on another cell, and when the runner exits with a status other than 0 or 1. The runner exits 1 when it crashes as well as on markers, so a status of 1 next to a report without markers fails too.
+
+Its tests (`tests/antenna.tcl`, with cases from `tests/make_antenna_cases.py`) run the real runner on a gate of the kit's minimum size with a 30 um Metal1 wire and no diode (400 against the limit of 200, seven markers), the same gate with a 2 um wire and with the long wire tied to n+ diffusion (both clean), and the long-wire gate placed as a subcell, and they run stand-in runners that leave no report, a garbled or truncated one, one on another cell, or a wrong status.
+
+The first run on our layouts found prim_varactor_array_3 with 16 markers (Ant.b_TopMetal1 and Ant.b_TopMetal2): its 75 um MIM's top plate, on TopMetal1, sat on a gate of four 10 um by 0.5 um fingers, a cumulative ratio of 283.8 against 200. varactor_array now refuses a segment whose gate carries more than 180 times its area of TopMetal1 (the MIM's top plate and the via stack's TopMetal1), which leaves room for the lower metals under the kit's 200, and the sample cell's 75 um segment has eight fingers. The vco's own segments stay below 20.
 
 ## Results on our cells
 

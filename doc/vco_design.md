@@ -1,6 +1,6 @@
 # VCO design notes
 
-The VCO is a differential LC oscillator with an NMOS cross-coupled pair of sg13_lv_nmos, a sg13_lv_pmos tail into the centre tap of the kit's three-terminal spiral, a symmetric pair of inversion-mode MOS varactor banks, and a degenerated class-A buffer with open drains into the output pads. This note covers the core and the tank on their own schematic, `xschem/vco_core.sch`, and then the whole block on the schematic, `xschem/vco.sch`, with the buffer, the enable and signoff's vco bench. Nothing is laid out yet.
+The VCO is a differential LC oscillator with an NMOS cross-coupled pair of sg13_lv_nmos, a sg13_lv_pmos tail into the centre tap of the kit's three-terminal spiral, a symmetric pair of inversion-mode MOS varactor banks, and a degenerated class-A buffer with open drains into the output pads. This note covers the core and the tank on their own schematic, `xschem/vco_core.sch`, and then the whole block on the schematic, `xschem/vco.sch`, with the buffer, the enable and signoff's vco bench. The layout is in `doc/vco_layout.md`; the extracted figures are in the tables below, named by their runs.
 
 Every figure below names the command that made it. The core bench is `make bench`, which runs `tclsh bench/vco_core.tcl CORNER build/bench/vco_core/CORNER` for typical, slow_hot and fast_cold and writes `build/bench/vco_core/CORNER.txt`. `make vco-study` runs the loop-gain, crossing and bias-noise commands quoted below, and `make study` the check deck of the varactor resistance. None of these is part of `make test` except the core bench.
 
@@ -25,7 +25,7 @@ Every figure below names the command that made it. The core bench is `make bench
 | Ccp/Ccn 0 to 3 | cap_cmim 40, 23, 23, 40 um square | coupling capacitors |
 | Mvp/Mvn 0 to 3 | sg13_lv_nmos 170, 60, 60, 170 um / 0.5 um, 2.5 um fingers | varactors, drain and source on tune |
 | Rbp/Rbn 0 to 3 | rppd 0.5 um wide, 1.5, 4.6, 4.6, 1.5 um long (902 and 2476 ohm) | gate bias resistors |
-| Rl0 to Rl4 | rppd 2 um wide, 3.25, 2.25, 2.0, 1.55, 3.3 um long | bias ladder, 1886 ohm with the switch |
+| Rl0 to Rl4 | rppd 2 um wide, 4.0, 2.25, 2.0, 1.55, 3.3 um long | bias ladder, 1984 ohm with the switch |
 | M5 | sg13_lv_pmos 20 um / 0.13 um | ladder switch at the top (111 ohm) |
 | M6, M7 | sg13_lv_pmos 2 um, sg13_lv_nmos 1 um, 0.13 um | inverter for the switch |
 
@@ -38,13 +38,13 @@ The tail sits between vddc and the centre tap, which rests one pair Vgs above gr
 | Tail source-drain voltage | 0.578 V (Vdsat 0.288 V) |
 | Tail current | 2.235 mA |
 | Pair gm / Id, each device | 13.48 mS / 1.117 mA (12.1 /V) |
-| Tank conductance at 1677 MHz, from AC | 5.10 mS (hand sum from the parts 4.50 mS) |
-| Loop gain (gm/2) / G | 1.32 |
+| Tank conductance at 1662 MHz, from AC | 5.15 mS (hand sum from the parts 4.54 mS) |
+| Loop gain (gm/2) / G | 1.31 |
 | Start-up from the ladder edge (transient) | 12.6 ns |
 
-The loop gain is taken where the imaginary part of the differential admittance crosses zero, with G = Re(Y) + gm/2 because the active pair adds -gm/2. The hand sum counts the spiral's series loss at ind_q = 7 (3.59 mS) and each bias resistor's loss seen through its coupling capacitor (0.91 mS). The 12 % between them is mostly the pair's output conductance and the varactors' channel loss, which the hand sum leaves out. The band's bottom at slow_hot (1689 MHz) is where Rp is lowest, because the model's series R is fixed at its 1.85 GHz value (finding 10), so tune 0 V at slow_hot is the start-up case.
+The loop gain is taken where the imaginary part of the differential admittance crosses zero, with G = Re(Y) + gm/2 because the active pair adds -gm/2. The hand sum counts the spiral's series loss at ind_q = 7 (3.65 mS) and each bias resistor's loss seen through its coupling capacitor (0.88 mS). The 12 % between them is mostly the pair's output conductance and the varactors' channel loss, which the hand sum leaves out. The band's bottom at slow_hot (1676 MHz) is where Rp is lowest, because the model's series R is fixed at its 1.85 GHz value (finding 10), so tune 0 V at slow_hot is the start-up case.
 
-The ss, -40 C, 1.08 V crossing starts in 6.4 ns at tune 0 V with 0.38 V amplitude (`tclsh bench/vco_core.tcl -corners study/crossings.toml ss_cold build/bench/crossings/ss_cold 0.0 0.6 1.2`).
+The ss, -40 C, 1.08 V crossing starts in 6.4 ns at tune 0 V with 0.377 V amplitude (`tclsh bench/vco_core.tcl -corners study/crossings.toml ss_cold build/bench/crossings/ss_cold 0.0 0.6 1.2`).
 
 ## Tank
 
@@ -67,11 +67,11 @@ The NMOS device changes by a factor of 10 and its step moves with its tap. The P
 
 ### Segments and gate bias
 
-Four segments a side (finding 17), each one merged device with one bias resistor. The large segments sit at the lowest and highest taps and the small ones between them, so the tuning gain stays near constant across the band. The taps divide vddc, at 0.242, 0.416, 0.573 and 0.698 of it at typical (operating point of the typical tune 0 V deck), so the steps move with the supply. At slow_hot the lower taps invert the varactors less at the top of the tune range, which raises the top end, and at fast_cold the higher taps lower the bottom end. Both help the corner that limits.
+Four segments a side (finding 17), each one merged device with one bias resistor. The large segments sit at the lowest and highest taps and the small ones between them, so the tuning gain stays near constant across the band. The taps divide vddc, at 0.280, 0.445, 0.594 and 0.713 of it at typical (operating point of the typical tune 0 V deck with en high), so the steps move with the supply. At slow_hot the lower taps invert the varactors less at the top of the tune range, which raises the top end, and at fast_cold the higher taps lower the bottom end. Both help the corner that limits.
 
 The ladder's switch is at its top. With en low the ladder is open and every gate rests at vss, and with en high the gates rise to their taps. A switch at the bottom would leave the gates at vddc with en low, so at turn-on the top gate would fall from vddc while the swing grows. We chose the top from that reasoning and did not simulate the other position.
 
-The ladder draws about 0.65 mA at typical (1.2 V over 1886 ohm by hand, 0.66 mA as the bench's core current less tail and reference). That current buys the settling time below. The bias resistors are a few kohm for the same reason (finding 19), which costs about 18 % of the tank's conductance at slow_hot.
+The ladder draws about 0.60 mA at typical (1.2 V over 1984 ohm by hand, from the kit's 260 ohm/sq and 17.5 ohm at each end of a 2 um rppd and 111 ohm for the switch). That current buys the settling time below. Lower ladder currents were tried and not kept (section Oxide). The bias resistors are a few kohm for the same reason (finding 19), which costs about 18 % of the tank's conductance at slow_hot.
 
 ## Tuning curves
 
@@ -79,27 +79,27 @@ The ladder draws about 0.65 mA at typical (1.2 V over 1886 ohm by hand, 0.66 mA 
 
 | Tune (V) | typical f (MHz) | amplitude (V) | slow_hot f (MHz) | amplitude (V) | fast_cold f (MHz) | amplitude (V) |
 |---|---|---|---|---|---|---|
-| 0.0 | 1732.6 | 0.580 | 1688.7 | 0.326 | 1750.2 | 0.712 |
-| 0.1 | 1769.6 | 0.585 | 1731.7 | 0.342 | 1781.6 | 0.710 |
-| 0.2 | 1807.9 | 0.593 | 1770.0 | 0.356 | 1816.9 | 0.711 |
-| 0.3 | 1844.9 | 0.601 | 1809.8 | 0.368 | 1851.8 | 0.717 |
-| 0.4 | 1889.6 | 0.603 | 1860.7 | 0.380 | 1885.2 | 0.717 |
-| 0.5 | 1936.8 | 0.604 | 1908.4 | 0.394 | 1928.4 | 0.711 |
-| 0.6 | 1978.8 | 0.613 | 1937.1 | 0.407 | 1974.1 | 0.709 |
-| 0.7 | 2008.8 | 0.624 | 1945.5 | 0.411 | 2016.5 | 0.716 |
-| 0.8 | 2021.2 | 0.629 | 1947.5 | 0.411 | 2050.6 | 0.729 |
-| 0.9 | 2023.9 | 0.630 | 1948.9 | 0.412 | 2070.7 | 0.743 |
-| 1.0 | 2025.6 | 0.630 | 1950.3 | 0.412 | 2075.8 | 0.746 |
-| 1.1 | 2027.4 | 0.630 | 1951.7 | 0.412 | 2077.9 | 0.746 |
-| 1.2 | 2029.2 | 0.630 | 1953.1 | 0.412 | 2080.1 | 0.746 |
+| 0.0 | 1720.5 | 0.579 | 1675.5 | 0.322 | 1739.1 | 0.714 |
+| 0.1 | 1756.4 | 0.583 | 1718.9 | 0.336 | 1768.4 | 0.710 |
+| 0.2 | 1796.2 | 0.590 | 1761.1 | 0.353 | 1803.4 | 0.709 |
+| 0.3 | 1836.1 | 0.599 | 1801.6 | 0.366 | 1840.6 | 0.714 |
+| 0.4 | 1880.7 | 0.602 | 1852.3 | 0.378 | 1876.6 | 0.717 |
+| 0.5 | 1929.1 | 0.603 | 1902.5 | 0.392 | 1919.1 | 0.711 |
+| 0.6 | 1972.9 | 0.611 | 1934.8 | 0.406 | 1966.0 | 0.708 |
+| 0.7 | 2005.5 | 0.622 | 1945.6 | 0.411 | 2009.8 | 0.714 |
+| 0.8 | 2020.9 | 0.629 | 1947.9 | 0.411 | 2046.0 | 0.727 |
+| 0.9 | 2024.2 | 0.630 | 1949.3 | 0.412 | 2069.1 | 0.741 |
+| 1.0 | 2025.9 | 0.630 | 1950.7 | 0.412 | 2075.8 | 0.746 |
+| 1.1 | 2027.7 | 0.630 | 1952.1 | 0.412 | 2078.1 | 0.746 |
+| 1.2 | 2029.5 | 0.630 | 1953.6 | 0.412 | 2080.2 | 0.746 |
 
 | Corner | Bottom (MHz) | Top (MHz) | Band margin (MHz) | In-band gain (MHz/V) | Spread | Core current (mA) | Start-up (ns) | Gate settling (ns) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 1732.6 | 2029.2 | 67.4 | 370 to 472 | 1.27 | 3.23 | 6.1 | 42.5 |
-| slow_hot | 1688.7 | 1953.1 | 53.1 | 399 to 508 | 1.27 | 2.81 | 12.6 | 45.3 |
-| fast_cold | 1750.2 | 2080.1 | 49.8 | 334 to 432 | 1.30 | 3.68 | 4.4 | 37.1 |
+| typical | 1720.5 | 2029.5 | 79.5 | 399 to 484 | 1.21 | 3.20 | 6.1 | 44.7 |
+| slow_hot | 1675.5 | 1953.6 | 53.6 | 406 to 506 | 1.25 | 2.78 | 12.6 | 47.3 |
+| fast_cold | 1739.1 | 2080.2 | 60.9 | 351 to 425 | 1.21 | 3.64 | 4.4 | 39.3 |
 
-The band margin is the smaller of f(top) - 1900 MHz and 1800 MHz - f(bottom), so the band is covered at every corner with 49.8 MHz to spare at fast_cold. The tuning gain inside 1.80 to 1.90 GHz at typical is 370 to 472 MHz/V, below the 500 MHz/V target with a spread of 1.27 against 2. Above about 0.75 V the curve flattens, because the highest tap stays low enough for the oxide limit (finding 16), so the band lies in the lower 0.7 V of the tune range, as the review expected.
+The band margin is the smaller of f(top) - 1900 MHz and 1800 MHz - f(bottom), so the band is covered at every corner with 53.6 MHz to spare at slow_hot. The tuning gain inside 1.80 to 1.90 GHz at typical is 399 to 484 MHz/V, below the 500 MHz/V target with a spread of 1.21 against 2. Above about 0.75 V the curve flattens, because the highest tap stays low enough for the oxide limit (finding 16), so the band lies in the lower 0.7 V of the tune range, as the review expected.
 
 Start-up is counted from the ladder's en edge at 1 ns to 90 % of the settled amplitude, from a kick of 1 uA for 0.1 ns across the tank (about 0.06 mV). The tail is on from the start in this bench. The core current is the mean supply current over the last 10 ns, with the reference and the ladder included. The gate settling is the worst segment's time to stay within 5 mV of its final common mode, after a 1 ns running mean takes out the even-order ripple. The frequency is measured only after it.
 
@@ -107,12 +107,12 @@ At the crossings, on the ends and mid-tune (`tclsh bench/vco_core.tcl -corners s
 
 | Crossing | f at 0 V (MHz) | f at 1.2 V (MHz) | Amplitude at 0 V (V) | Start-up at 0 V (ns) |
 |---|---|---|---|---|
-| ss, -40 C, 1.08 V, wcs passives, ind_q 7 | 1725.6 | 1965.9 | 0.382 | 6.4 |
-| ff, 125 C, 1.08 V, bcs passives, ind_q 13 | 1749.0 | 2065.3 | 0.630 | 6.9 |
-| tt, 1.2 V, wcs passives, ind_q 7 | 1671.4 | 1958.8 | 0.407 | 7.5 |
-| tt, 1.2 V, bcs passives, ind_q 13 | 1787.8 | 2098.2 | 0.676 | 5.4 |
+| ss, -40 C, 1.08 V, wcs passives, ind_q 7 | 1711.4 | 1966.2 | 0.377 | 6.4 |
+| ff, 125 C, 1.08 V, bcs passives, ind_q 13 | 1740.7 | 2065.7 | 0.632 | 7.0 |
+| tt, 1.2 V, wcs passives, ind_q 7 | 1657.2 | 1959.1 | 0.404 | 7.5 |
+| tt, 1.2 V, bcs passives, ind_q 13 | 1776.2 | 2098.6 | 0.677 | 5.4 |
 
-The band is covered at each crossing, with 12.2 MHz at the bottom of the tt, bcs case as the smallest margin.
+The band is covered at each crossing, with 23.8 MHz at the bottom of the tt, bcs case as the smallest margin.
 
 ## Varactor rules
 
@@ -128,32 +128,57 @@ The mid-tune run (tune 0.6 V) with and without the resistors: typical 0.613 V ag
 
 | Tune | K0 | K1 | K2 | K3 (MHz/V) | Tuning slope (MHz/V) | Phase noise at 1 MHz from the bias network (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| 0.0 V (1733 MHz) | -230.8 | -42.8 | -11.3 | -18.4 | 344.4 | -123.5 |
-| 0.3 V (1845 MHz) | -10.7 | -78.8 | -96.0 | -159.2 | 394.6 | -122.4 |
-| 0.6 V (1979 MHz) | 5.1 | 0.9 | -29.1 | -291.8 | | |
+| 0.0 V (1721 MHz) | -228.1 | -31.0 | -9.9 | -17.1 | 323.3 | -123.5 |
+| 0.3 V (1836 MHz) | -40.6 | -85.1 | -92.7 | -135.3 | 403.2 | -122.4 |
+| 0.6 V (1973 MHz) | 4.5 | 0.6 | -42.2 | -300.2 | 392.3 | -121.4 |
 
-At tune 0.3 V the largest terms are the ladder's top resistor (-128.1 dBc/Hz), its bottom resistor (-131.1) and the small segments' bias resistors (-133 to -135 each). By hand for the top resistor, 463 ohm, which moves the taps by 0.242, 0.415, 0.571 and 0.696 of its noise: the gains sum to 201 MHz/V, so S_f = (201e6)^2 x 4kT x 463 ohm = 0.310 Hz^2/Hz and L = 10 log10(0.310 / (2 x 1e12)) = -128.1 dBc/Hz, as printed. For one small-segment resistor, 2476 ohm at K2 / 2 = 48 MHz/V, 0.095 Hz^2/Hz gives -133.3 dBc/Hz, as printed.
+At tune 0.3 V the largest terms are the ladder's top resistor (-128.1 dBc/Hz), its bottom resistor (-129.7) and the small segments' bias resistors (-133.6 to -134.3 each). By hand for the top resistor, 463 ohm, which moves the taps by 0.280, 0.445, 0.594 and 0.713 of its noise: the gains sum to 201 MHz/V, so S_f = (201e6)^2 x 4kT x 463 ohm = 0.309 Hz^2/Hz and L = 10 log10(0.309 / (2 x 1e12)) = -128.1 dBc/Hz, as printed. For one small-segment resistor, 2476 ohm at K2 / 2 = 46.3 MHz/V, 0.088 Hz^2/Hz gives -133.6 dBc/Hz, as printed.
 
-The bias network alone therefore gives about -122 dBc/Hz at 1 MHz, 3 dB short of the stretch row's -125 dBc/Hz before the tank's own noise is added. Lower ladder and bias resistances would cut it but cost supply current, which is already at 3.68 mA of 4 mA at fast_cold, and tank Q. The noise bench will add these sources to its printed figure, and the stretch row stays unmet where the sum misses it.
+The bias network alone therefore gives about -122 dBc/Hz at 1 MHz, 3 dB short of the stretch row's -125 dBc/Hz before the tank's own noise is added. Lower ladder and bias resistances would cut it but cost supply current, which is already at 3.64 mA of 4 mA at fast_cold, and tank Q. The noise bench will add these sources to its printed figure, and the stretch row stays unmet where the sum misses it.
 
 ### Oxide
 
-Every gate rests at its tap and carries the tank swing through its coupling capacitor. The bench prints, at every tuning point, the gate's peak against body (vss) and against the channel (tune), and tune's peak above the gate, once the gate bias has settled, and the same over the whole run from the en edge:
+Every gate rests at its tap and carries the tank swing through its coupling capacitor. Two benches print each gate's peak against body (vss), against the channel (gate above tune) and tune's peak above the gate, and they answer different questions.
 
-| Corner | Gate to tune at 0 V | Gate to body, worst tune | Tune above gate at 1.2 V | Same at turn-on | Rating |
+- The core bench (`make bench`) starts with the tail already on. Its settled figures, over the run after the gate bias has settled, are the steady stress at every tuning point. Its whole-run figures overstate the stress at turn-on, because the tank's common mode stands at one pair Vgs from the first time point, so the full swing arrives while the gates still rise from vss and nothing moves them toward their taps.
+- The vco bench (signoff's, `bench/vco.tcl`) runs the real enable sequence, at tune 0 and 1.2 V, at every corner and mismatch sample. When the tail starts, the tank's common mode rises by one pair Vgs and the coupling capacitors pass that step to the gates, which moves them toward their taps (finding 20). It prints every gate's three figures over the whole run from the en edge, the worst of each kind, the largest figure with its gate, and the number of gates with a figure above the 1.32 V rating. These are the turn-on figures of the design.
+
+The core bench (`make bench`):
+
+| Corner | Gate above tune at 0 V | Gate above body, worst tune | Tune above gate at 1.2 V | Tune above gate, whole run | Rating |
 |---|---|---|---|---|---|
-| typical | 1.027 V | 1.108 V | 1.222 V | 1.468 V | 1.32 V |
-| slow_hot | 0.852 V | 0.920 V | 1.153 V | 1.316 V | 1.32 V |
-| fast_cold | 1.163 V | 1.274 V | 1.223 V | 1.486 V | 1.32 V |
+| typical | 1.045 V | 1.126 V | 1.178 V | 1.456 V | 1.32 V |
+| slow_hot | 0.867 V | 0.937 V | 1.113 V | 1.300 V | 1.32 V |
+| fast_cold | 1.183 V | 1.293 V | 1.174 V | 1.475 V | 1.32 V |
 
-In steady oscillation every figure is within 1.32 V at every corner, with 46 mV to spare at fast_cold on the top gate. At turn-on, while the gates still rise from vss and the swing has already grown, tune stands up to 1.49 V above the lowest gate at tune 1.2 V, for some ns after each enable. That stress is not what finding 16 limits, but it is above the rating, so it stays listed in `signoff/pending` (plan:case:varactor_turn_on). Holding the tail off until the gates have settled would remove it.
+The vco bench, over the whole run from the en edge and both ends of the tune range (`signoff sim signoff/vco.toml vco --schematic` for the corners and their eight samples, `make vco-crossings` for the crossings):
+
+| Run | Gate above body | Gate above tune | Tune above gate | Largest in eight samples | Gates above 1.32 V |
+|---|---|---|---|---|---|
+| typical | 1.134 V | 1.047 V | 1.280 V | 1.278 V | 0 |
+| slow_hot | 0.945 V | 0.872 V | 1.234 V | 1.234 V | 0 |
+| fast_cold | 1.305 V | 1.183 V | 1.299 V | 1.318 V | 0 |
+| ss, -40 C, 1.08 V | 0.965 V | 0.895 V | 1.240 V | | 0 |
+| ff, 125 C, 1.08 V | 1.076 V | 0.975 V | 1.234 V | | 0 |
+| tt, wcs passives, ind_q 7 | 1.082 V | 1.000 V | 1.253 V | | 0 |
+| tt, bcs passives, ind_q 13 | 1.163 V | 1.068 V | 1.283 V | | 0 |
+
+Every figure is within 1.32 V. The largest is 1.318 V, the top gate (gp3 or gn3) against body at fast_cold and tune 1.2 V in one sample, only 2 mV inside the rating (1.316 V with C2 at 32 um); the first mismatch draw, before the schematic was split into subcells, gave 1.314 V there. Tune above the lowest gate (gp0, gn0) at tune 1.2 V is the figure that turn-on raises: by 102, 121 and 125 mV over the core bench's settled figure at typical, slow_hot and fast_cold, against 187 to 301 mV in the core bench's own whole run. With the vco's tank replaced by the extracted tank cell the largest figure is 1.296 V (fast_cold, `make vco-extracted-tank`).
+
+The first run of these figures, with the lowest ladder resistor at 3.25 um, put tune 1.326 V above gp0 and gn0 at fast_cold, two gates above the rating. We tried five changes in scratch copies of the generators, each run through the vco bench at the three corners and the ff, 125 C, 1.08 V crossing (attempts 10 to 14 below). A smaller precharge capacitor C2 takes out most of the tail's overshoot at fast_cold, but it slows the tail at typical and slow_hot and costs start-up time. A smaller bias resistor on the lowest segment did not help. Lengthening the lowest ladder resistor from 3.25 to 4.0 um lifts the lowest tap from 0.242 to 0.280 of vddc, which keeps the lowest gates about 30 mV higher at fast_cold and widens the band margin at every corner, because the lowest segment then inverts further at the bottom of the band. It also lifts the top tap from 0.698 to 0.713 of vddc, so the top gate's peak against body rose from 1.288 to 1.304 V at fast_cold. We kept 4.0 um.
+
+The ladder draws 0.60 mA, about a sixth of the core current. Raising all its resistors by 1.5 or 2 times, with the lowest one raised with them (attempt 14), saves 0.22 or 0.34 mA at fast_cold, but the gates settle up to 7 and 12 ns later, the bias network's phase noise at tune 0.3 V rises from -122.4 to -121.7 and -121.0 dBc/Hz (`bench/segment_gains.tcl` at typical), and tune above the lowest gate at fast_cold rises by 3 and 6 mV. Each setting costs the stretch row and a turn-on figure, so the ladder keeps its current.
+
+The vco bench reads the frequency only after the slowest segment's gate bias has settled within 5 mV, and it printed a settling time and a frequency in every run: at most 46.5 ns (slow_hot, tune 0 V), which leaves 28.5 ns, about 49 periods at 1.71 GHz, to read it. No run reads the frequency before the gates have settled.
 
 ## Review limits
 
-- Finding 16: the top tap was lowered from 0.78 to 0.70 of vddc, so the top gate peaks at 1.274 V at fast_cold.
+- Finding 16: the top tap was lowered from 0.78 to 0.70 of vddc, so the top gate peaked at 1.274 V at fast_cold in the core bench. The longer lowest ladder resistor of finding 20's mend put it at 0.713 of vddc, and the top gate now peaks at 1.293 V there, and at 1.305 V (1.318 V in the samples) in the vco bench from the en edge.
 - Finding 17: one core transient of 75 ns at typical and tune 0.6 V took 5.39 s and 4.44 s in two runs under `taskset -c 0,1` with nothing else running (`time taskset -c 0,1 ngspice -b typical.tune0.60.sp` in `build/bench/vco_core/typical`, with the series resistors). The whole core bench, 39 such runs two at a time, adds about 3 minutes to CI. The clean CI run took 3 min 39 s under `taskset -c 0,1` with the core bench, and 9 min 28 s once signoff's vco bench and the two faults were added. Four segments stay.
 - Finding 18: the noise sum above.
-- Finding 19: the ladder is switched by en. By hand, with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). The bench gives 42.5 ns at typical and 45.3 ns at slow_hot, and 45.2 ns with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. That is inside the 75 ns transient but not well inside the 50 ns start-up window, so it stays listed (plan:case:bias_settling). The en-low current is the vco bench's figure.
+- Finding 19: the ladder is switched by en. By hand, for the ladder before its lowest resistor was lengthened and with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). With the present ladder the core bench gives 44.7 ns at typical and 47.3 ns at slow_hot, and 47.0 ns at typical with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. The gates need not settle inside the start-up window (finding 21), only before the frequency is read, which every vco bench run does (section Oxide). The en-low current is the vco bench's figure, 0.094 uA at worst (slow_hot).
+- Finding 20: the turn-on stress is the vco bench's, from the en edge (section Oxide), at the three corners, their eight samples each and the four crossings, the ff, 125 C, 1.08 V one among them. The ladder stays switched by en, and no weak always-on ladder was built. Tune stood 1.326 V above the lowest gates at fast_cold before the mend, and the largest figure is now 1.318 V.
+- Finding 21: the swing is not held back until the gates settle. The start-up row counts from the en edge to 90 % of the settled amplitude while the gates still rise (23.7 ns at slow_hot in the vco bench), and the frequency is read after the gates have settled (at most 46.5 ns after the edge).
 
 ## What we tried
 
@@ -169,11 +194,31 @@ All runs below are from scratch copies of the bench with the sizes changed, at t
 | 6 | 80 um pair, 1:40 tail, with all losses | slow_hot, tune 0 V: 0.124 V amplitude, start-up 63 ns, loop gain 1.04 |
 | 7 | 120 um pair with a 1:50 tail, 160 um with 1:50, 120 um with 1:40 and doubled bias resistors | slow_hot amplitude 0.328, 0.341, 0.269 V; the last settles in 55 ns. 120 um with 1:50 chosen |
 | 8 | Top tap 0.78 to 0.70 of vddc | top gate at fast_cold from 1.345 V to 1.274 V |
-| 9 | Fixed capacitor 26.3 to 26.5 um | margins 50, 53 and 67 MHz, the present design |
+| 9 | Fixed capacitor 26.3 to 26.5 um | margins 50, 53 and 67 MHz, the core's present fixed capacitor |
+
+Attempts 10 to 14 changed the vco's generators in scratch copies and ran the vco bench (`study/vco_runs.tcl`) at the three corners and the ff, 125 C, 1.08 V crossing, from the design with the lowest ladder resistor at 3.25 um, which gave tune 1.326 V above the lowest gates at fast_cold and start-up 23.2 ns at slow_hot. Figures are the worst over both ends of the tune range.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 10 | Precharge capacitor C2 32 to 28 um | fast_cold overshoot 1.5 to 1.1 times, tune above gate 1.304 V; but the tail reaches 90 % after 11.9 ns at typical and 16.1 ns at slow_hot, and start-up at slow_hot grows to 41.4 ns |
+| 11 | C2 30 um | fast_cold 1.315 V; start-up at slow_hot 35.4 ns |
+| 12 | Lowest segment's bias resistors 1.5 to 1.0 um | fast_cold 1.328 V; slow_hot swing 0.605 against 0.633 Vpp |
+| 13 | Lowest ladder resistor 3.25 to 3.6, 3.8 and 4.0 um | fast_cold tune above gate 1.312, 1.305 and 1.298 V, gate above body 1.295, 1.300 and 1.304 V, band margin 32.0, 35.0 and 37.9 MHz; 4.0 um chosen |
+| 14 | Whole ladder 1.5 and 2 times, lowest resistor 6.0 and 8.0 um | core current at fast_cold 3.41 and 3.29 mA against 3.64 mA, settling at slow_hot 53.0 and 58.0 ns against 46.5 ns, tune above gate at fast_cold 1.301 and 1.304 V, bias-network phase noise at tune 0.3 V -121.7 and -121.0 dBc/Hz against -122.4; not kept |
 
 ## The vco on the schematic
 
-`xschem/vco.sch` is written by `xschem/vco.tcl`, which draws the core and tank with `vco_core.tcl` and adds the enable, the buffer and the pad diodes.
+`xschem/vco.sch` places the cells from which the vco is laid out, and `xschem/vco.tcl` writes it, with the schematics and symbols of its own subcells, from the sizes in `xschem/vco_sizes.tcl`. Each subcell's schematic is drawn with its devices in the circuit's shape, joined by wires, and labels only for supplies, bodies and the nets that cross between groups.
+
+| Instance | Cell | Contents |
+|---|---|---|
+| Xpair | vco_pair | cross-coupled pair M1, M2, reference diode M3 and tail M4 |
+| Xbias | vco_bias | en switch M8, pull-up M9, precharge C2, inverter M6, M7, ladder switch M5 and ladder Rl0 to Rl4 |
+| Xtank | prim_tank | the spiral, the varactor banks with their coupling capacitors and bias resistors, and the fixed capacitor C1 |
+| Xbuffer | vco_buffer | buffer pair M14, M15, degeneration R3, R4, tail mirror M10, M12, M13, coupling C3, C4, gate bias R1, R2 and divider M11, R5, R6 |
+| Xpadp, Xpadn | analog_pad | outp and outn, each with its dantenna and dpantenna (`doc/analog_pad.md`) |
+
+The bench finds the varactor gates and the tail in whatever subcell holds them (`vco::paths`). Split from the single schematic with the same devices, the vco gives the same nominal figures at the three corners to the last printed digit. The mismatch samples differ slightly, because signoff draws them for devices that now have other names: the largest core current over the samples came to 3.674 mA against 3.689 mA.
 
 | Port | Meaning |
 |---|---|
@@ -189,30 +234,47 @@ tankp and tankn are named nets of the cell, and the bench probes and kicks them 
 
 | Device | Size | Role |
 |---|---|---|
-| M8 | sg13_lv_nmos 4 um / 0.13 um | en switch in the reference branch |
-| M9 | sg13_lv_pmos 2 um / 0.13 um | holds the mirror gate at vddc with en low |
-| C2 | cap_cmim 32 um square | precharge of the mirror gate from enb |
+| M8 | sg13_lv_nmos 4 um / 0.13 um in two fingers | en switch in the reference branch |
+| M9 | sg13_lv_pmos 2.4 um / 0.13 um in two fingers | holds the mirror gate at vddc with en low |
+| C2 | cap_cmim 32.5 um square | precharge of the mirror gate from enb, grown from 32 um with the buffer's 20 um M10 on pgate |
 | M6, M7 | 10 um / 0.13 um each | inverter for enb, which drives the ladder switch and C2 |
-| M10, M12 | sg13_lv_pmos 8 um / 0.5 um on vddb, sg13_lv_nmos 4 um / 0.3 um diode | 50 uA copy of the reference for the buffer's tail |
-| M13 | sg13_lv_nmos 800 um / 0.3 um | buffer tail, 1:200, 10 mA nominal |
-| M11, R5, R6 | 2 um switch, rppd 2.5 and 33.2 um | gate bias of the buffer, 0.86 of vddb, off with en low |
+| M10, M12 | sg13_lv_pmos 20 um / 0.5 um in four fingers on vddb, sg13_lv_nmos 10 um / 0.3 um diode in two fingers | 125 uA, 2.5 times the reference, for the buffer's tail |
+| M13 | sg13_lv_nmos 800 um / 0.3 um in 160 fingers of 5 um | buffer tail, 1:80, 10 mA nominal |
+| M11, R5, R6 | 2.4 um switch in two fingers, rppd 2.5 and 33.2 um | gate bias of the buffer, 0.86 of vddb, off with en low |
 | C3, C4 | cap_cmim 40 um square | tank to buffer gate |
 | R1, R2 | rppd 19.4 um (about 10 kohm) | buffer gate bias resistors |
-| M14, M15 | sg13_lv_nmos 120 um / 0.13 um | buffer pair, drains on outp and outn |
+| M14, M15 | sg13_lv_nmos 120 um / 0.13 um in 24 fingers of 5 um | buffer pair, drains on outp and outn |
 | R3, R4 | rppd 40 um wide, 0.5 um long (about 5 ohm) | source degeneration |
-| D1, D3 | dantenna 3 um by 3 um | pad to vss |
-| D2, D4 | dpantenna 3 um by 3 um | pad to vddb |
+| dantenna, dpantenna in each analog_pad | 40 um by 1.1 um each | pad to vss, and pad to vddb |
 | C1 | cap_cmim 25.2 um square | fixed tank capacitor, trimmed from the core's 26.5 um |
 
-The buffer's input replaces the 100 fF estimate that the core bench puts on each tank node, which first brought the fixed capacitor to 26.2 um. The extracted tank cell then showed the band 33 to 64 MHz lower than the schematic (below), so the fixed capacitor is 25.2 um, which centres the band for the extracted tank and leaves the schematic alone 26 MHz above the bottom of the band at fast_cold. The diode sizes are a first plan for the analog pad cell, which will set them against its 200 fF row.
+The buffer's input replaces the 100 fF estimate that the core bench puts on each tank node, which first brought the fixed capacitor to 26.2 um. The extracted tank cell then showed the band 33 to 64 MHz lower than the schematic (below), so the fixed capacitor is 25.2 um, which centres the band for the extracted tank and leaves the schematic alone 37.2 MHz above the bottom of the band at fast_cold with the present sizes. The pads' diodes grew from the first 3 um squares to the analog pad's 40 um by 1.1 um stripes, which add about 16 fF more to each pad as the kit models them and lowered the pad swing by about 1.5 %.
 
 ### Enable
 
-With en low the reference branch is open, M9 holds the mirror gate at vddc, the ladder switch is off, and the buffer's bias divider is open. When en rises, enb falls and C2 pulls the mirror gate down toward its operating point, so the tail need not wait for 50 uA to charge about 3.6 pF of gate. The pull is a fixed share of vdd, while the gate's operating point moves with the corner, so the tail overshoots at fast_cold (1.5 times its settled current at the peak) and comes up without overshoot at slow_hot. We swept C2 from 25 to 45 um in scratch runs: 25 and 28 um left slow_hot at 70 to 80 % after 10 ns, 38 um pushed fast_cold to 2.4 times its current and 45 um slow_hot to 1.8 times.
+With en low the reference branch is open, M9 holds the mirror gate at vddc, the ladder switch is off, and the buffer's bias divider is open. When en rises, enb falls and C2 pulls the mirror gate down toward its operating point, so the tail need not wait for 50 uA to charge about 3.6 pF of gate. The pull is a fixed share of vdd, while the gate's operating point moves with the corner, so the tail overshoots at fast_cold (1.51 times its settled current at the peak, 1.49 to 1.54 in the samples) and comes up without overshoot at slow_hot.
+
+The buffer's mirror M10 puts 20 um of gate on pgate, against 8 um before the buffer's present sizes (section Buffer). With C2 at 32 um the tail then reached 90 % at slow_hot in 3.04 ns, against 0.96 ns before. Scratch runs at slow_hot undid one change at a time. M10 at 8 um gave 0.948 ns, M9 at its earlier 2 um in one finger gave the same 3.04 ns, and M8 in one finger 3.27 ns, so M10's gate slowed the tail and the two-finger M8 and M9 did not. C2 therefore grew from 32 to 32.5 um, which gives the vco figures below. The tail now reaches 90 % at slow_hot in 0.93 ns (0.87 to 1.19 ns in the samples) and in 5.4 and 6.0 ns at the ss and ff crossings, 4.0 ns inside our 10 ns target. A 33 um C2 gave 0.715 ns at slow_hot, but its nominal run at fast_cold put the largest gate figure at 1.308 V. The samples at 32.5 um lie up to 13 mV above their nominal run, so at 33 um they would come over the 1.32 V rating. The 33 um runs had no mismatch samples. An earlier sweep of C2 from 25 to 45 um, before the buffer's present sizes, left slow_hot at 70 to 80 % after 10 ns with 25 and 28 um, and pushed fast_cold to 2.4 times its current with 38 um and slow_hot to 1.8 times with 45 um.
 
 ### Buffer
 
 The pair runs in class A from a 10 mA tail, with its gates AC-coupled from the tank and biased at 0.86 of vddb. For 0.5 Vpp across the pads each drain swings 5 mA peak to peak into 50 ohm. The first sizes (40 um pair, 1:160 tail, gate bias from a replica diode stack under a PMOS mirror) left that mirror and the tail in triode at slow_hot and gave 0.33 to 0.43 Vpp. A resistor divider for the gate bias, a 120 um pair, a 1:200 tail at 0.3 um and 40 um coupling capacitors gave 0.60 Vpp. The degeneration is light (5 ohm, gm Rs about 0.15), because 21 ohm gave only 0.51 Vpp at slow_hot. At typical and fast_cold the tank swing drives the pair beyond class A, which shows in the harmonics below.
+
+For the layout the tail became 1:80 in fingers of 5 um (still 800 um by 0.3 um), fed 125 uA by a 20 um M10, and the pair 24 fingers of 5 um, so that the tail folds into three rows and each strap over the pair carries at most 2 mA (`doc/vco_layout.md`). The 1:200 tail in 2 um fingers would have needed rows of 100 fingers. The pad swing at slow_hot moved from 0.619 to 0.609 Vpp, and the start-up there grew from 23.7 to 26.7 ns, because M10's larger gate slowed the tail (section Enable). With C2 grown to 32.5 um the start-up there is 23.7 ns again. The nominal slow_hot run starts more slowly than any of its eight samples (15.9 to 20.0 ns), because the nominal circuit is symmetric and grows from the 0.1 mV kick alone, while each sample's mismatch adds its own imbalance.
+
+### Buffer input
+
+`make buffer-input` (`study/buffer_input.tcl`) drives the two tank ports of vco_buffer in antiphase at 1.85 GHz, with the core's reference diode on pgate, enb low and the pads loaded as in the vco bench, and reads each port's load as a capacitance and a parallel resistance to ground. The two ports give the same figures. On the schematic and on signoff's extraction of the cell:
+
+| Corner | Schematic (fF) | Schematic (kohm) | Extracted (fF) | Extracted (kohm) |
+|---|---|---|---|---|
+| typical | 190.7 | 6.28 | 257.6 | 4.99 |
+| slow_hot | 172.4 | 7.13 | 239.8 | 5.60 |
+| fast_cold | 208.3 | 5.65 | 273.4 | 4.55 |
+
+The core bench sized the tank with 100 fF of estimated buffer, pad and wiring load on each node, and the vco on the schematic carries the buffer itself, 172 to 208 fF a node, with the fixed capacitor trimmed to 25.2 um for it and the extracted tank. The extraction adds about 67 fF a node: 23 fF from each gate node to vss, mostly the coupling capacitor's bottom plate (`doc/vco_layout.md`), the gate-to-drain and source-to-drain lines, whose coupling the pair's gain multiplies, and 3.7 fF of top plate on the tank node itself. Against about 3.6 pF on each tank node that lowers the frequency by about 0.9 %, some 17 MHz, which widens the bottom margin at fast_cold and narrows the top one. The whole vco after extraction will set the fixed capacitor for sign-off. The parallel resistance is the buffer's loss: at worst 4.55 kohm a node, beside the tank's own Rp/2 of 165 to 307 ohm a node, some 4 to 7 % of the tank's loss.
+
+A rough hand figure for the schematic at typical: the gate side of each coupling capacitor holds two thirds of 120 um by 0.13 um of gate at about 15 fF/um2, 156 fF, less the degeneration's share (1/(1 + gm Rs), about 0.87), so 136 fF, plus some 36 fF of gate-drain overlap times one plus the gain to the drain of about 1.5, 90 fF: about 226 fF, or 206 fF through the 2.4 pF capacitor, 8 % above the simulated 190.7 fF. The study itself reads back a stand-in of known loads (200 fF and 5 kohm on one port, 150 fF and 8 kohm on the other) within 0.1 fF and 1 ohm (tests/buffer_input.tcl).
 
 ### The vco bench
 
@@ -221,70 +283,102 @@ signoff runs `tclsh bench/vco.tcl` as the command of [[bench]] vco, on the cell 
 1. 40 ns without a kick, which gives the en-low currents at t = 0 and the time at which the tail first reaches 90 % of its settled current.
 2. 75 ns at tune 0 V and at 1.2 V, with a differential kick of 1 uA for 0.1 ns (about 0.06 mV) at that time.
 
-Start-up counts from the en edge to 90 % of the settled tank amplitude, frequency is taken after the gate bias has settled, and the core current, the pad swing and the harmonics come from the last 10 ns. The band margin uses the two ends, because the tuning curve rises monotonically (core bench table above). Where a run gives no figure (no oscillation), the script prints a note and no number, and signoff then finds the figure missing.
+Start-up counts from the en edge to 90 % of the settled tank amplitude, frequency is taken after the gate bias has settled, and the core current, the buffer's current (buffer_current_ma, the mean current of both pads' feed, for the width of the buffer's lines) and the pad swing and harmonics come from the last 10 ns. Each gate's peaks over the whole run from the en edge are printed beside them (section Oxide). The band margin uses the two ends, because the tuning curve rises monotonically (core bench table above). Where a run gives no figure (no oscillation), the script prints a note and no number, and signoff then finds the figure missing.
 
 `signoff sim signoff/vco.toml vco --schematic` (nominal runs, and eight mismatch samples at each corner), with the 25.2 um fixed capacitor:
 
 | Figure | typical | slow_hot | fast_cold | Row |
 |---|---|---|---|---|
-| Bottom, top (MHz) | 1761.6, 2076.3 | 1722.1, 2005.9 | 1773.7, 2119.7 | |
-| band_margin_mhz | 38.4 | 77.9 | 26.3 | at least 0 |
-| core_current_ma | 3.227 | 2.806 | 3.674 | at most 4 |
-| core_current_ma, eight samples | 3.201 to 3.271 | 2.782 to 2.844 | 3.646 to 3.727 | at most 4 |
-| pad_swing_vpp | 1.023 | 0.633 | 1.294 | at least 0.5 |
-| startup_ns | 8.8 | 23.2 | 4.9 | at most 50 |
-| Tank amplitude at tune 0 V (V) | 0.586 | 0.339 | 0.712 | |
-| Tail to 90 % (ns) | 0.35 | 0.96 (up to 2.38 in the samples) | 0.23 | 10, our target (mirror precharge) |
-| Gate bias settled (ns) | 39.4 | 44.8 | 36.8 | |
-| en-low current, vddc / vddb (uA) | 0.0032 / 0.0001 | 0.094 / 0.0025 | 0.0020 / 0.00004 | under 1, our target |
-| Second, third harmonic at outp, worst end (dBc) | -19.8, -18.8 | -22.6, -25.6 | -18.7, -18.2 | paper: -22 |
+| Bottom, top (MHz) | 1749.7, 2077.8 | 1709.0, 2007.4 | 1762.8, 2121.1 | |
+| band_margin_mhz | 50.3 | 91.0 | 37.2 | at least 0 |
+| core_current_ma | 3.196 | 2.780 | 3.636 | at most 4 |
+| buffer_current_ma (largest of the samples) | 9.381 (9.394) | 7.316 (7.335) | 11.49 (11.50) | |
+| core_current_ma, eight samples | 3.171 to 3.228 | 2.765 to 2.810 | 3.608 to 3.673 | at most 4 |
+| pad_swing_vpp | 0.997 | 0.609 | 1.264 | at least 0.5 |
+| startup_ns | 8.6 | 23.7 | 4.9 | at most 50 |
+| Tank amplitude at tune 0 V (V) | 0.586 | 0.335 | 0.713 | |
+| Tail to 90 % (ns) | 0.36 | 0.93 (up to 1.19 in the samples) | 0.24 | 10, our target (mirror precharge) |
+| Gate bias settled (ns) | 41.3 | 46.5 | 38.7 | |
+| Largest gate figure from the en edge (V) | 1.280 | 1.234 | 1.305 (1.318 in the samples) | 1.32, the rating |
+| en-low current, vddc / vddb (uA) | 0.0032 / 0.0002 | 0.094 / 0.0052 | 0.0021 / 0.00005 | under 1, our target |
+| Second, third harmonic at outp, worst end (dBc) | -19.9, -19.0 | -22.7, -25.8 | -18.7, -18.3 | paper: -22 |
 
-All four rows are met on the schematic at the three corners. The smallest margins are 26.3 MHz on the band at fast_cold, 0.133 Vpp on the swing and 26.8 ns on start-up at slow_hot, and 0.273 mA on the current at fast_cold. The harmonics at one pad miss the paper's -22 dBc at typical and fast_cold by up to 4 dB, where the buffer leaves class A. No row limits them, and more degeneration would cost the slow_hot swing.
+All four rows are met on the schematic at the three corners. The smallest margins are 37.2 MHz on the band at fast_cold, 0.109 Vpp on the swing and 26.3 ns on start-up at slow_hot, and 0.327 mA on the current at fast_cold. The harmonics at one pad miss the paper's -22 dBc at typical and fast_cold by up to 4 dB, where the buffer leaves class A. No row limits them, and more degeneration would cost the slow_hot swing.
 
 With the tank replaced by our extraction of prim_tank (`make vco-extracted-tank`, that is `tclsh study/vco_runs.tcl -tank extracted build/study/vco_xtank`, nominal runs, the rest of the vco still the schematic):
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Bottom, top (MHz) | 1727.0, 2010.0 | 1687.2, 1942.9 | 1740.7, 2050.7 |
-| band_margin_mhz | 73.0 | 42.9 | 59.3 |
-| pad_swing_vpp | 1.023 | 0.617 | 1.294 |
-| startup_ns | 7.7 | 23.1 | 4.1 |
+| Bottom, top (MHz) | 1714.5, 2009.5 | 1673.6, 1942.4 | 1729.3, 2050.1 |
+| band_margin_mhz | 85.5 | 42.4 | 70.7 |
+| pad_swing_vpp | 0.996 | 0.592 | 1.264 |
+| startup_ns | 6.9 | 22.7 | 3.8 |
+
+With the tank and every drawn subcell (vco_pair, vco_bias, vco_buffer, the two analog_pad cells) replaced by our extractions (`make vco-extracted-cells`, that is `tclsh study/vco_runs.tcl -tank extracted -subcells extracted build/study/vco_xcells`, nominal runs; the top cell's own wiring is still the schematic's, because the top cell is not drawn):
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Bottom, top (MHz) | 1692.1, 1974.1 | 1651.7, 1908.5 | 1707.7, 2014.4 |
+| band_margin_mhz | 74.1 | 8.5 | 92.3 |
+| core_current_ma | 3.196 | 2.777 | 3.637 |
+| buffer_current_ma | 9.338 | 7.270 | 11.46 |
+| pad_swing_vpp | 0.986 | 0.562 | 1.261 |
+| startup_ns | 8.8 | 31.2 | 4.5 |
+| Tail to 90 % (ns) | 0.43 | 11.5 | 0.26 |
+| Largest gate figure (V) | 1.255 | 1.227 | 1.287 |
+
+Against the extracted tank alone the extracted subcells lower the band by 22 to 36 MHz, most at the top, where the tank holds least capacitance: the buffer's extraction adds about 67 fF a node (section Buffer input), and the pair's and the bias cell's lines add more. At slow_hot the top of the band keeps only 8.5 MHz, so the fixed capacitor has to shrink once the whole vco is extracted. At slow_hot the tail takes 11.5 ns to reach 90 %, beyond our 10 ns target, and start-up 31.2 ns. The extracted lines on pgate (the bias cell's pgate bus, the precharge capacitor's lead and the pair's reference collector) slow the precharge as M10's gate did on the schematic, so C2 has to be set again on the extracted vco, where fast_cold's largest gate figure (1.287 V) leaves room for a larger one. Both trims wait for the top cell, whose own wiring adds to these figures. A first sweep on the same netlist, each capacitor's w and l edited in a copy (scratch runs under `taskset -c 2-5`, nominal, the extracted parasitics beside the two capacitors left as they were), shows where the trims will land. Shrinking the fixed capacitor to 24.0 um balances the limits at 60.2 MHz (fast_cold, bottom), 71.8 MHz (typical) and 67.9 MHz (slow_hot, top), where 23.5 um gives 46.7 MHz at fast_cold and 24.5 um 42.9 MHz at slow_hot. With 24.0 um, C2 at 33.0, 33.5 and 34.0 um brings the slow_hot tail to 9.17, 6.23 and 2.11 ns and its start-up to 26.0, 24.9 and 24.0 ns, while fast_cold's tail peaks at 1.37, 1.43 and 1.50 times its settled current and its largest gate figure rises to 1.296, 1.297 and 1.299 V, nominal, some 20 mV inside the rating before the samples' spread of about 13 mV. One 75 ns transient of this netlist at typical and tune 0.6 V (the typical tune0 deck of the run, with tune set to 0.6 V, `ngspice -b` under `taskset -c 0,1`) took 9.0 s and 6.8 s.
+
+On our extraction of the drawn vco top cell (`make extract`, then the vco bench on `build/extracted/vco.spice` with signoff's form of header, as `study/vco_runs.tcl` runs it; nominal runs):
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Bottom, top (MHz) | 1690.9, 1972.1 | 1650.4, 1906.5 | 1706.5, 2012.4 |
+| band_margin_mhz | 72.1 | 6.5 | 93.5 |
+| core_current_ma | 3.195 | 2.777 | 3.636 |
+| buffer_current_ma | 9.336 | 7.269 | 11.46 |
+| pad_swing_vpp | 0.986 | 0.560 | 1.260 |
+| startup_ns | 8.2 | 30.3 | 4.2 |
+| Tail to 90 % (ns) | 0.45 | 11.6 | 0.27 |
+| Largest gate figure (V) | 1.254 | 1.228 | 1.286 |
+
+The top cell's own wiring moves the figures little from those with the extracted subcells: the band by a further 1 to 2 MHz down. All four rows are met at the three nominal corners, with 6.5 MHz of band at slow_hot's top. The mismatch samples, the fixed capacitor's and C2's trims and the faults on the layout are not run on the extraction yet (`signoff/pending`).
 
 At the crossings (`make vco-crossings`, the same bench with signoff's form of header, nominal runs), on the schematic and with the extracted tank (`tclsh study/vco_runs.tcl -corners study/crossings.toml -tank extracted build/study/vco_xtank_crossings`):
 
 | Crossing | Bottom, top (MHz) | band_margin_mhz | with the extracted tank | pad_swing_vpp | startup_ns | Tail to 90 % (ns) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, wcs, ind_q 7 | 1759.0, 2017.5 | 41.0 | 53.0 | 0.718 | 17.6 | 5.70 |
-| ff, 125 C, 1.08 V, bcs, ind_q 13 | 1773.7, 2106.8 | 26.3 | 59.5 | 1.143 | 16.0 | 5.99 |
-| tt, wcs passives, ind_q 7 | 1700.5, 2007.1 | 99.5 | 44.5 | 0.891 | 10.0 | 0.34 |
-| tt, bcs passives, ind_q 13 | 1816.1, 2144.2 | -16.1 | 20.4 | 1.072 | 8.3 | 0.43 |
+| ss, -40 C, 1.08 V, wcs, ind_q 7 | 1744.8, 2018.9 | 55.2 | 52.4 | 0.693 | 17.3 | 5.39 |
+| ff, 125 C, 1.08 V, bcs, ind_q 13 | 1765.7, 2108.3 | 34.3 | 68.2 | 1.116 | 16.0 | 5.99 |
+| tt, wcs passives, ind_q 7 | 1686.6, 2008.6 | 108.6 | 44.1 | 0.861 | 9.8 | 0.34 |
+| tt, bcs passives, ind_q 13 | 1804.7, 2145.7 | -4.7 | 32.3 | 1.048 | 8.3 | 0.43 |
 
-The schematic misses the bottom of the band by 16.1 MHz at typical transistors with bcs passives and ind_q 13, because the fixed capacitor now allows for the tank's extracted capacitance. With the extracted tank that crossing keeps 20.4 MHz, the smallest margin of the four. The crossings are no rows of the specification.
+The schematic misses the bottom of the band by 4.7 MHz at typical transistors with bcs passives and ind_q 13, because the fixed capacitor allows for the tank's extracted capacitance. With the extracted tank (fixed capacitor off the centre lane) that crossing keeps 32.3 MHz, the smallest margin of the four. The crossings are no rows of the specification.
 
 ### Faults
 
-`tests/faults/half_tail.patch` halves the core's tail device and `tests/faults/half_buffer_tail.patch` the buffer's, each in the schematic and its generator. On the schematic at the three corners (`signoff sim signoff/vco.toml vco --schematic --samples 0` in a patched copy):
+`tests/faults/half_tail.patch` halves the core's tail device and `tests/faults/half_buffer_tail.patch` the buffer's, each in `xschem/vco_sizes.tcl` and in the schematics written from it. On the schematic at the three corners (`signoff sim signoff/vco.toml vco --schematic --samples 0` in a patched copy):
 
 | Fault | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| half_tail, pad_swing_vpp | 0.611 | 0.0000008 (no start) | 1.029 |
-| half_buffer_tail, pad_swing_vpp | 0.559 | 0.398 | 0.705 |
+| half_tail, pad_swing_vpp | 0.586 | 0.0000006 (no start) | 0.998 |
+| half_buffer_tail, pad_swing_vpp | 0.548 | 0.387 | 0.692 |
 
 Both fail pad_swing at slow_hot, and `signoff run` counts both as caught. At typical and fast_cold the design still meets the row with either tail halved, which `signoff/pending` lists.
 
 ## The tank cell after extraction
 
-prim_tank is the tank as it will sit in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the 25.2 um fixed capacitor below the array. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 130630 um2.
+prim_tank is the tank as it will sit in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the 25.2 um fixed capacitor below the array, left of the centre lane, its bottom plate bridged to tankn on TopMetal1 so that the lane stays free for the vco's lines. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 132599 um2. Moving the fixed capacitor off the lane lowered the extracted tank's band by 1.2 to 1.9 MHz (the tankp bus now runs over the bridge on tankn).
 
-`make tank-ac` runs the cell alone at typical with the taps at the vco's operating point (0.2425, 0.4161, 0.5725 and 0.6979 of 1.2 V), the centre tap held at 0.511 V and the varactors' series resistance in both netlists, and drives it with a differential AC current. f0 is where the impedance's imaginary part crosses zero and Q is f0 over the -3 dB width:
+`make tank-ac` runs the cell alone at typical with the taps at the vco's operating point (0.2797, 0.4448, 0.5936 and 0.7128 of 1.2 V), the centre tap held at 0.511 V and the varactors' series resistance in both netlists, and drives it with a differential AC current. f0 is where the impedance's imaginary part crosses zero and Q is f0 over the -3 dB width:
 
 | Tune | f0 schematic (MHz) | f0 extracted (MHz) | Shift (MHz) | Q schematic | Q extracted |
 |---|---|---|---|---|---|
-| 0 V | 1860 | 1819 | -40.4 | 6.51 | 6.53 |
-| 0.6 V | 2220 | 2141 | -79.4 | 6.27 | 6.35 |
-| 1.2 V | 2240 | 2158 | -82.0 | 6.24 | 6.33 |
+| 0 V | 1835 | 1797 | -38.3 | 6.52 | 6.53 |
+| 0.6 V | 2216 | 2137 | -78.8 | 6.28 | 6.36 |
+| 1.2 V | 2241 | 2159 | -82.1 | 6.24 | 6.33 |
 
-The tank alone resonates higher than in the vco, where the pair and the buffer add capacitance, so the shifts in the vco are smaller. With the vco's own tank replaced by the extracted cell (first with the 26.2 um fixed capacitor) the bottom of the band moved down by 32 to 33 MHz and the top by 58 to 64 MHz at the three corners. That is more than half of the margins of the schematic at the time (55.8 MHz at the bottom, 50.8 MHz at the top), so the study went back to its sizes. The top moves more than the bottom because Magic adds about 46 fF to each large segment's gate node (29 fF to vss and 17 fF to tune), which shortens the tuning range. We took the fixed capacitor down to 25.2 um, which balances the margins with the extracted tank at 42.9 MHz (slow_hot, top) and 59.3 MHz (fast_cold, bottom), and updated the vco tables above. The core bench's tables keep the core's own 26.5 um and its 100 fF estimates.
+The tank alone resonates higher than in the vco, where the pair and the buffer add capacitance, so the shifts in the vco are smaller. With the vco's own tank replaced by the extracted cell (first with the 26.2 um fixed capacitor) the bottom of the band moved down by 32 to 33 MHz and the top by 58 to 64 MHz at the three corners. That is more than half of the margins of the schematic at the time (55.8 MHz at the bottom, 50.8 MHz at the top), so the study went back to its sizes. The top moves more than the bottom because Magic adds about 46 fF to each large segment's gate node (29 fF to vss and 17 fF to tune), which shortens the tuning range. We took the fixed capacitor down to 25.2 um, which balanced the margins with the extracted tank at 42.9 MHz (slow_hot, top) and 59.3 MHz (fast_cold, bottom) with the ladder of that time, and updated the vco tables above. With the present ladder and buffer, and the fixed capacitor moved off the centre lane, they are 42.4 and 70.7 MHz. The core bench's tables keep the core's own 26.5 um and its 100 fF estimates.
 
 Three findings from the extraction changed the flow:
 
