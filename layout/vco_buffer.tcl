@@ -23,6 +23,10 @@ set dc {}              ;# the buffer current's via fields on the right, for the 
 
 namespace eval vco_buffer {
     variable margin 100
+    # the tail mirror's height: the design's mirror fills it; a lower one (the half-tail
+    # fault's) hangs from its top and its left edge stays where the design's is, so the
+    # buses under it keep their places
+    variable frame {41740 21085}
 }
 
 proc vco_buffer::field {layer x0 y0 x1 y1} {
@@ -63,10 +67,15 @@ proc vco_buffer::params {size type dummies} {
 # PLANS
 set pair [beltank::device_plan [vco_buffer::params $buffer_pair n 2]]
 set mim [beltank::mim_plan [dict create side $coupling]]
-set tail_w [expr {[string trimright [dict get $buffer_tail w] u] / [dict get $buffer_tail ng]}]
+set tail_w [expr {[string trimright [dict get $buffer_tail w] u] / double([dict get $buffer_tail ng])}]
 set ratio [expr {[dict get $buffer_tail ng] / [dict get $tail_diode ng]}]
-set tail [beltank::mirror_plan [dict create type n w $tail_w l [string trimright [dict get $buffer_tail l] u] \
-    fingers [dict get $tail_diode ng] ratio $ratio dummies 2 rows 3]]
+set diode_w [expr {[string trimright [dict get $tail_diode w] u] / double([dict get $tail_diode ng])}]
+if {$diode_w != $tail_w || [dict get $tail_diode l] ne [dict get $buffer_tail l] || \
+        [dict get $buffer_tail ng] % [dict get $tail_diode ng]} {
+    error "vco_buffer: the tail ($buffer_tail) and its diode ($tail_diode) need fingers of one size and a whole ratio"
+}
+set tail [beltank::mirror_fold [dict create type n w $tail_w l [string trimright [dict get $buffer_tail l] u] \
+    fingers [dict get $tail_diode ng] ratio $ratio dummies 2] {3 4 2}]
 set m10 [beltank::device_plan [vco_buffer::params $buffer_mirror p 2]]
 set m11 [beltank::device_plan [vco_buffer::params $bias_switch p 1]]
 lassign [dict get $pair size] pair_w pair_h
@@ -218,11 +227,16 @@ lappend shapes [list m4 -$tie_bus_x $v0 $tie_bus_x $v1]
 # BTAIL BUS across both halves, the tail mirror under it, centred
 lappend shapes [list m4 [expr {-$r3_x1}] $b0 $r3_x1 $b1]
 lappend dc btail_bus [lindex $shapes end]
+lassign $vco_buffer::frame frame_w frame_h
+if {$tail_h > $frame_h || -$frame_w / 2 + $tail_w > $r3_x1 - 1000} {
+    error "vco_buffer: the tail mirror ($tail_w by $tail_h nm) does not fit under the btail bus"
+}
 set tail_top [expr {$b0 - 1000}]
 set tail_y [expr {$tail_top - $tail_h}]
-set tail_x [expr {-$tail_w / 2}]
+set tail_x [expr {-$frame_w / 2}]
 lappend shapes {*}[beltank::shift [dict get $tail shapes] $tail_x $tail_y]
-set vss_bus [list [expr {$tail_y - 1000 - 6000}] [expr {$tail_y - 1000}]]
+set frame_y [expr {$tail_top - $frame_h}]
+set vss_bus [list [expr {$frame_y - 1000 - 6000}] [expr {$frame_y - 1000}]]
 lassign $vss_bus s0 s1
 # the centre line from the tie bus down to the mirror's ring, whose lower side ties to vss
 lappend shapes [list m3 -300 [expr {$tail_top - 500}] 300 $v1] [vco_buffer::field via3 -300 $v0 300 $v1] \
@@ -251,13 +265,10 @@ foreach net {s out} {
     lassign [lindex [lsort -real -index 1 [dict get $collectors $net]] end] - x0 y0 x1 y1
     lappend dc tail_${net}_collector [list m3 $x0 $y0 $x1 $y1]
 }
-# straps across the three rows: out up to the btail bus, s down to the vss bus
-set row_tracks {}
-foreach row {0 1 2} {
-    set dy [expr {$tail_y + $row * 6695}]
-    dict lappend row_tracks out [list [expr {$dy + 1180}] [expr {$dy + 2685}]]
-    dict lappend row_tracks s [list [expr {$dy + 2925}] [expr {$dy + 4430}]]
-}
+# straps across the rows: out up to the btail bus, s down to the vss bus
+set row_tracks [dict map {net spans} [dict get $tail tracks] {
+    lmap span $spans {lmap y $span {expr {$y + $tail_y}}}
+}]
 set tail_straps {}
 foreach {net x} {out 1200 s 3900 out 6600 s 9300 out 12000} {
     lappend tail_straps [list $net $x] [list $net [expr {-$x - 2000}]]

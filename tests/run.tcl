@@ -240,6 +240,51 @@ test rows-one {rows 1 draws the single row as before, without collectors} {
     list [expr {[dict get $one shapes] eq [dict get $plain shapes]}] [dict exists $one collectors]
 } {1 0}
 
+test rows-tracks {a mirror in rows gives each row's Metal2 track of each net, bottom row first, under its collectors' Via2 fields} {
+    set tracks [dict get $rows_tail tracks]
+    set vias [lsearch -all -inline -exact -index 0 [dict get $rows_tail shapes] via2]
+    set found {}
+    dict for {net spans} $tracks {
+        set bar [lindex [dict get $rows_tail collectors $net] 0]
+        lassign $bar x0 - x1 -
+        set inside {}
+        foreach span $spans {
+            lassign $span y0 y1
+            set hit 0
+            foreach via $vias {
+                lassign $via - a b c d
+                if {$a >= $x0 && $c <= $x1 && $b == $y0 + 100 && $d == $y1 - 100} {incr hit}
+            }
+            lappend inside $hit
+        }
+        lappend found $net [llength $spans] [expr {$spans eq [lsort -real -index 0 $spans]}] $inside
+    }
+    set found
+} {ref 3 1 {1 1 1} s 3 1 {1 1 1} out 3 1 {1 1 1}}
+
+test rows-fold {mirror_fold takes the first row count that folds the mirror: the vco's tail and both halved tails} {
+    lmap params {
+        {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2}
+        {type p w 2 l 0.5 fingers 4 ratio 25 dummies 2}
+        {type n w 5 l 0.3 fingers 2 ratio 80 dummies 2}
+        {type n w 2.5 l 0.3 fingers 4 ratio 40 dummies 2}
+    } {llength [dict get [beltank::mirror_fold $params {3 4 2}] order]}
+} {3 4 3 2}
+
+test rows-fold-order {mirror_fold keeps the order of its choices: 4 before 2 and 2 before 4 for a mirror that both fold} {
+    set params {type n w 2 l 1 fingers 8 ratio 3 dummies 1}
+    list [llength [dict get [beltank::mirror_fold $params {4 2}] order]] \
+        [llength [dict get [beltank::mirror_fold $params {2 4}] order]]
+} {4 2}
+
+test rows-fold-refused {mirror_fold refuses a mirror that no choice folds, choices outside 2 to 4, none, and other errors as mirror_plan's} {
+    list [refusal {beltank::mirror_fold {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2} {2 4}}] \
+        [refusal {beltank::mirror_fold {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2} {1}}] \
+        [refusal {beltank::mirror_fold {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2} {5}}] \
+        [refusal {beltank::mirror_fold {type p w 4 l 0.5 fingers 2 ratio 50 dummies 2} {}}] \
+        [refusal {beltank::mirror_fold {type q w 4 l 0.5 fingers 2 ratio 50 dummies 2} {3}}]
+} {{mirror: rows = none of 2, 4 folds this mirror} {mirror: rows = 1 is below 2} {mirror: rows = 5 is above 4} {mirror: rows choices are empty} {mirror: type = 'q' must be one of n, p}}
+
 test ports-mirror {mirror ports} {
     lsort [dict keys [dict get [beltank::mirror_plan $tail] ports]]
 } {bulk out ref s}

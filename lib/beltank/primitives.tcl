@@ -108,6 +108,26 @@ proc beltank::mirror_plan {params} {
     return $plan
 }
 
+# A mirror in rows, folded into the first row count of choices (each 2 to 4) that its pairs
+# split into as mirror_plan requires. Refuses a mirror that none of them folds, or any other
+# parameter error of mirror_plan, before drawing.
+proc beltank::mirror_fold {params choices} {
+    if {[llength $choices] == 0} {
+        fail mirror rows "choices are empty"
+    }
+    foreach rows $choices {
+        whole mirror rows $rows 2 4
+        if {[catch {mirror_plan [dict merge $params [list rows $rows]]} plan options]} {
+            if {[lrange [dict get $options -errorcode] 0 3] ne {BELTANK PARAM mirror rows}} {
+                return -options $options $plan
+            }
+            continue
+        }
+        return $plan
+    }
+    fail mirror rows "= none of [join $choices {, }] folds this mirror"
+}
+
 # Orders of the rows of a mirror of several rows: every row holds the same number of pairs, the
 # reference pairs sit in the middle row, or are shared by the two middle rows, and each row
 # reads the same from both ends.
@@ -198,9 +218,17 @@ proc beltank::mirror_rows {type w l orders devices dummies ring ring_width} {
         set shapes [linsert $shapes 0 [list nwell [expr {$x0 - $nwell_pdiff}] [expr {$y0 - $nwell_pdiff}] \
                                            [expr {$x1 + $nwell_pdiff}] [expr {$y1 + $nwell_pdiff}]]]
     }
-    # the collectors ride through finish as labels, which it moves with the shapes
+    # the collectors and the rows' tracks ride through finish as labels, which it moves with
+    # the shapes
     set count [llength $labels]
-    set plan [finish $type [dict create shapes $shapes labels [concat $labels $collectors] \
+    set spans {}
+    dict for {net list} $tracks {
+        foreach span $list {
+            lassign $span c d
+            lappend spans [list $net m2 $t0 $c $t1 $d]
+        }
+    }
+    set plan [finish $type [dict create shapes $shapes labels [concat $labels $collectors $spans] \
                               fingers [concat {*}$orders] track_width [tracks $w]] $ring $ring_width]
     set moved [dict get $plan labels]
     set last [expr {$count + [llength $collectors] - 1}]
@@ -208,7 +236,13 @@ proc beltank::mirror_rows {type w l orders devices dummies ring ring_width} {
     foreach bar [lrange $moved $count $last] {
         dict lappend bars [lindex $bar 0] [lrange $bar 2 end]
     }
-    set labels [concat [lrange $moved 0 [expr {$count - 1}]] [lrange $moved [expr {$last + 1}] end]]
+    set first [expr {$last + 1}]
+    set end [expr {$last + [llength $spans]}]
+    set rows [dict create]
+    foreach span [lrange $moved $first $end] {
+        dict lappend rows [lindex $span 0] [list [lindex $span 3] [lindex $span 5]]
+    }
+    set labels [concat [lrange $moved 0 [expr {$count - 1}]] [lrange $moved [expr {$end + 1}] end]]
     set ports [dict create]
     foreach label $labels {
         dict set ports [lindex $label 0] [lrange $label 1 end]
@@ -216,6 +250,7 @@ proc beltank::mirror_rows {type w l orders devices dummies ring ring_width} {
     dict set plan labels $labels
     dict set plan ports $ports
     dict set plan collectors $bars
+    dict set plan tracks $rows
     return $plan
 }
 

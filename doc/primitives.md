@@ -38,6 +38,8 @@ A diode-connected reference R and an output O. `fingers` is the reference's fing
 
 `rows` (1 to 4, default 1) folds a long mirror into rows stacked inside the one ring. Every row holds the same number of pairs with dummies at both ends, the reference pairs sit in the middle row or are shared by the two middle rows, and each row reads the same from both ends, so the reference keeps the output's centroid. Counts that do not split so are refused. Each row's three tracks end at both ends in Metal3 collectors (0.5 um for ref, 2 um for s and out) joined to them through Via2, so each row's current leaves it at both ends, and the ports sit on the left collectors. With `rows 1` the mirror is the single row above, without collectors.
 
+A mirror in rows also returns `tracks`, each net's Metal2 track in every row as a span in y, bottom row first, so that a cell can strap the rows between the collectors (vco_buffer does). `beltank::mirror_fold PARAMS CHOICES` plans the mirror in the first row count of `CHOICES` (each 2 to 4) that folds it as above and refuses the mirror when none does; the vco's cells take their tails with choices `{3 4 2}`, so that the design's tails fold into three rows and the faults' halved tails into four (vco_pair) or two (vco_buffer).
+
 ## guard_ring
 
 A closed ring of substrate ties (`type p`, p+ diffusion) or well ties (`type n`, n+ diffusion in NWell that reaches 0.24 um beyond the ring) around `box {x0 y0 x1 y1}` in um, with a contact ring 0.07 um inside both edges and Metal1 over the whole ring. `width` defaults to 0.5 um and lies from 0.3 to 2 um. The port is `bulk` on Metal1.
