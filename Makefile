@@ -77,9 +77,9 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.layout.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/log/$*.layout.log; exit 1; }
 
-# vco_pair, vco_bias and vco_buffer take their sizes from the vco's schematic generator, and the vco
+# vco_pair, vco_bias, vco_buffer and prim_tank take their sizes from the vco's schematic generator, and the vco
 # places the drawn subcells
-build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/vco.gds: xschem/vco_sizes.tcl
+build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/vco.gds build/gds/prim_tank.gds: xschem/vco_sizes.tcl
 build/gds/vco.gds: build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/analog_pad.gds
 build/gds/vco_buffer.gds: layout/resistors_buffer.txt
 

@@ -19,11 +19,15 @@ namespace eval vco {
     # instance paths of the varactor gates and of the tail, in ngspice's names (vco::paths)
     variable gates xdut
     variable tail_path xdut
+    # the tail: an sg13_lv_pmos instance with ct on its drain or on its source
+    variable tail_pattern {^[Xx]\S*\s+(ct\s+\S+\s+\S+|\S+\s+\S+\s+ct)\s+\S+\s+sg13_lv_pmos\s}
 }
 
 # NETLIST
 # signoff's netlist of the cells with the varactors' series resistance, and a 0 V source in
-# the drain of the tail (the sg13_lv_pmos whose drain is ct) to read its current.
+# the drain of the tail to read its current. The tail is the sg13_lv_pmos with ct on its drain
+# or, where an extraction names the two ends the other way round, on its source; the source
+# goes in whichever end is ct.
 proc vco::dut {text} {
     variable segments
     set found [varactor::count $text]
@@ -32,18 +36,21 @@ proc vco::dut {text} {
     }
     set text [varactor::insert_series $text]
     set lines [split $text \n]
-    set tail [lsearch -all -regexp $lines {^[Xx]\S*\s+ct\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s}]
+    set tail [lsearch -all -regexp $lines $vco::tail_pattern]
     if {[llength $tail] != 1} {
-        error "the netlist holds [llength $tail] sg13_lv_pmos with its drain on ct, the bench expects 1"
+        error "the netlist holds [llength $tail] sg13_lv_pmos with ct on its drain or source, the bench expects 1"
     }
     set index [lindex $tail 0]
-    set line [regsub {^(\S+\s+)ct(\s)} [lindex $lines $index] {\1ct_probe\2}]
+    set line [lindex $lines $index]
+    if {![regsub {^(\S+\s+)ct(\s)} $line {\1ct_probe\2} line]} {
+        regsub {^(\S+\s+\S+\s+\S+\s+)ct(\s)} $line {\1ct_probe\2} line
+    }
     set lines [lreplace $lines $index $index $line "Vtail ct_probe ct 0"]
     return [join $lines \n]
 }
 
 # Instance paths below the testbench's xdut of the subcircuit that holds the varactor gates
-# (net gp0) and of the one that holds the tail (the sg13_lv_pmos whose drain is ct), as
+# (net gp0) and of the one that holds the tail (the sg13_lv_pmos with ct on its drain or source), as
 # {gates tail}. A flat netlist gives xdut for both.
 proc vco::paths {text} {
     set cell ""
@@ -68,7 +75,7 @@ proc vco::paths {text} {
         }
         dict lappend children $cell [list [lindex $words 0] $last]
         if {"gp0" in [lrange $words 1 end]} {dict set owners gates $cell}
-        if {[regexp {^x\S*\s+ct\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s} [string tolower $line]]} {
+        if {[regexp $vco::tail_pattern [string tolower $line]]} {
             dict set owners tail $cell
         }
     }
@@ -78,7 +85,7 @@ proc vco::paths {text} {
     set result {}
     foreach what {gates tail} {
         if {![dict exists $owners $what]} {
-            error "the netlist holds no [dict get {gates {gate net gp0} tail {sg13_lv_pmos with its drain on ct}} $what]"
+            error "the netlist holds no [dict get {gates {gate net gp0} tail {sg13_lv_pmos with ct on its drain or source}} $what]"
         }
         set path [path_below $children vco [dict get $owners $what]]
         if {$path eq ""} {

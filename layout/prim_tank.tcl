@@ -1,12 +1,14 @@
 lappend auto_path [file join [pwd] lib]
 package require beltank
 
-# the VCO's tank: spiral_4n1, the study's banks and the vco's 25.2 um fixed capacitor
+# the VCO's tank: spiral_4n1, the study's banks and the vco's fixed capacitor (its side is
+# `fixed` in xschem/vco_sizes.tcl, as in the vco)
+source xschem/vco_sizes.tcl
 set spirals [beltank::spiral_table layout/spirals.txt]
 set resistors [beltank::resistor_table layout/resistors.txt]
 beltank::tank prim_tank [list \
     spiral [dict merge [dict get $spirals spiral_4n1] {gds build/spiral/spiral_4n1.gds}] \
-    resistors $resistors fixed 25.2 segments {
+    resistors $resistors fixed $fixed segments {
         {68 40 rb_large}
         {24 23 rb_small}
         {24 23 rb_small}

@@ -32,14 +32,25 @@ test vco-dut-others {the inductor and the other transistors keep their nodes} {
         [lsearch -inline -glob $vco_dut_lines {XM1 *}]
 } {2 {XL1 tankp ct tankn vss inductor3 w=7e-6 s=2.1e-6 d=125e-6 nr_r=4} {XM3 pgate pgate vddc vddc sg13_lv_pmos w=8u l=0.5u ng=2 m=1} {XM1 tankp tankn vss vss sg13_lv_nmos w=120u l=0.13u ng=12 m=1}}
 
+test vco-dut-probe-source {a tail extracted with ct on its source gets the probe there, as the half-tail fault's extraction names it} {
+    set lines [split [vco::dut [regsub -line {^XM4 ct pgate vddc } $vco_dut_text {XM4 vddc pgate ct }]] \n]
+    set at [lsearch -glob $lines {XM4 *}]
+    lrange $lines $at $at+1
+} {{XM4 vddc pgate ct_probe vddc sg13_lv_pmos w=400u l=0.5u ng=100 m=1} {Vtail ct_probe ct 0}}
+
+test vco-dut-two-tails-both-ends {one tail with ct on its drain and one with ct on its source fail} -body {
+    vco::dut [regsub -line {^\.ends$} $vco_dut_text \
+        "XM5 vddc pgate ct vddc sg13_lv_pmos w=400u l=0.5u ng=100 m=1\n.ends"]
+} -returnCodes error -match glob -result {*holds 2 sg13_lv_pmos with ct on its drain or source, the bench expects 1}
+
 test vco-dut-no-tail {no sg13_lv_pmos on ct fails} -body {
     vco::dut [regsub -line {^XM4 ct } $vco_dut_text {XM4 tail }]
-} -returnCodes error -match glob -result {*holds 0 sg13_lv_pmos with its drain on ct, the bench expects 1}
+} -returnCodes error -match glob -result {*holds 0 sg13_lv_pmos with ct on its drain or source, the bench expects 1}
 
 test vco-dut-two-tails {two sg13_lv_pmos on ct fail} -body {
     vco::dut [regsub -line {^\.ends$} $vco_dut_text \
         "XM5 ct pgate vddc vddc sg13_lv_pmos w=400u l=0.5u ng=100 m=1\n.ends"]
-} -returnCodes error -match glob -result {*holds 2 sg13_lv_pmos with its drain on ct, the bench expects 1}
+} -returnCodes error -match glob -result {*holds 2 sg13_lv_pmos with ct on its drain or source, the bench expects 1}
 
 test vco-dut-six {six varactors fail} -body {
     vco::dut [regsub -all -line {^XMv[pn]3 .*\n} $vco_dut_text {}]
@@ -82,6 +93,10 @@ test vco-paths-hierarchy {the gates and the tail are found in their subcells at 
     vco::paths $vco_hier_text
 } {xdut.xtank xdut.xcore.xpair}
 
+test vco-paths-source {the tail is found with ct on its source} {
+    vco::paths [regsub -line {^XM4 ct pgate vddc } $vco_hier_text {XM4 vddc pgate ct }]
+} {xdut.xtank xdut.xcore.xpair}
+
 test vco-paths-no-vco {a netlist without .subckt vco fails} -body {
     vco::paths [regsub {\.subckt vco } $vco_hier_text {.subckt other }]
 } -returnCodes error -result {the netlist holds no .subckt vco}
@@ -92,7 +107,7 @@ test vco-paths-no-gates {a netlist without the gate net gp0 fails} -body {
 
 test vco-paths-no-tail {a netlist without a PMOS on ct fails} -body {
     vco::paths [regsub -line {^XM4 ct } $vco_hier_text {XM4 cx }]
-} -returnCodes error -result {the netlist holds no sg13_lv_pmos with its drain on ct}
+} -returnCodes error -result {the netlist holds no sg13_lv_pmos with ct on its drain or source}
 
 test vco-paths-not-instantiated {a subcell that the vco never instantiates gives no path and fails} -body {
     vco::paths [regsub -line {^Xcore .*$} $vco_hier_text {}]

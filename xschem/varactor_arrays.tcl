@@ -31,9 +31,14 @@ set samples {
             {24 23 0.5 4.6}
             {68 40 0.5 1.5}
         }
-        spiral {w 7e-6 s 2.1e-6 d 125e-6 nr_r 4} fixed 25.2
+        spiral {w 7e-6 s 2.1e-6 d 125e-6 nr_r 4}
     }
 }
+# the tank's fixed capacitor is the vco's (xschem/vco_sizes.tcl; vco_core.tcl sets its own)
+set sizes [interp create]
+$sizes eval [list source [file join [file dirname [file normalize [info script]]] vco_sizes.tcl]]
+dict set samples prim_tank fixed [$sizes eval {set fixed}]
+interp delete $sizes
 
 lassign $argv name path
 set sample [dict get $samples $name]

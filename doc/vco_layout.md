@@ -34,6 +34,8 @@ The tail current is sized for 3.7 mA, the largest core current of any corner and
 | Via2 from a pair track to its collector, Via3 to its bar | 1.85 mA | 16 and 32 cuts | 3.2 and 6.4 mA |
 | tankp and tankn bars, Metal4 | 1.85 mA | 2 um | 2 mA |
 
+vco_pair takes its sizes from `xschem/vco_sizes.tcl`: the pair from `pair`, the mirror from `reference` and `tail`, whose fingers must be of one size, folded by `beltank::mirror_fold` into the first of three, four or two rows that the mirror primitive accepts. The mirror has a fixed room of 36.22 by 18.565 um, which the design's mirror fills. A smaller mirror, such as the half-tail fault's (200 um as 100 fingers of 2 um, the reference as four fingers of 2 um, four rows of 13 pairs, 29.18 by 16.26 um), hangs centred from the top of the room, and short Metal3 jogs carry its left ref and s collectors to where the design's are, so that pgate and vddc stay where the top cell takes them; a larger mirror is refused. For the design's mirror the jogs fall on the collectors, and the GDS written is the same as before the change (KLayout's LayoutDiff of the two files).
+
 The reference branch (50 uA) and the bodies carry no current worth sizing. vco_pair passes signoff's drc, lvs and pex and our own latch-up, wide-line and antenna checks, 1732.6 um2 (`signoff run signoff/vco.toml --only drc,lvs,pex`).
 
 ## vco_bias
@@ -111,6 +113,8 @@ The vss bus is sized for 6 mA toward each end, so the top cell joins it at both 
 ### Coupling capacitors after extraction
 
 Each coupling capacitor's bottom plate, on bgn or bgp, is Metal5 of 45.6 by 41.2 um: the 40 um MIM, the 0.6 um Metal5 around it and the tab. Magic's Metal5-to-substrate figures in the kit's extraction rules (7.136 aF/um2 and 27.527 aF/um of edge) give 1878.7 um2 times 7.136 aF, 13.41 fF, plus 173.6 um of edge times 27.527 aF, 4.78 fF, so 18.19 fF by hand. The kit's cap_cmim model holds only the plate capacitance (1.5 fF/um2, 2.4 pF here) and 55 mOhm in series; its cap_rfcmim model puts 18.15 fF of oxide under a 40 um square MIM with a 2 um feed (the expression cox_val), within 0.3 % of the hand figure. Signoff's extraction of prim_mim (a 32 um MIM alone, `signoff run signoff/vco.toml`, netlist of prim_mim) gives 12.81 fF from the bottom plate to substrate, against 12.81 fF by the same hand sum. In vco_buffer the extraction gives 23.09 fF from bgn to vss: the plate's 18.2 fF and 4.9 fF of the gate bus, the tab's drop, the gate strap and R1's lines. The top plates add 3.68 fF from each tank node to vss and 4.74 fF across each capacitor.
+
+The tail mirror is folded by `beltank::mirror_fold` (three, four or two rows, the first that the primitive accepts) and strapped between its collectors on the row tracks that the mirror's plan gives. Its room is 41.74 by 21.085 um, which the design's mirror fills; a lower mirror hangs from the room's top with its left edge where the design's is, so that M10 under the left ref collector, the vss bus and the bias buses keep their places, and it may reach right as far as the btail bus does. The half-buffer-tail fault's mirror (400 um as 160 fingers of 2.5 um, the diode as four fingers of 2.5 um, two rows of 41 pairs, 60.78 by 9.39 um) is drawn so. For the design's mirror the GDS written is the same as before the change (KLayout's LayoutDiff).
 
 vco_buffer passes signoff's drc, lvs and pex and our own latch-up, wide-line and antenna checks, 10328 um2 (`signoff run` on a configuration that lists vco_buffer alone, and `make check`).
 
