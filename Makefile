@@ -27,7 +27,7 @@ SPIRAL_GDS := $(SPIRALS:%=build/spiral/%.gds)
 RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds) $(BUFFER_RESISTORS:%=build/pcell/%.gds)
 PAD_GDS := $(PADS:%=build/pad/%.gds)
 
-.PHONY: all layout schematic extract models test unit check bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input clean
+.PHONY: all layout schematic extract models test unit check extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -118,8 +118,14 @@ build/extracted/%.spice: build/gds/%.gds extract/spiral_cell.tcl layout/spirals.
 test:
 	$(MAKE) unit
 	$(MAKE) check
+	$(MAKE) extracted-test
 	$(MAKE) -j2 bench
 	$(MAKE) signoff
+
+# the vco bench's varactor count and tail on our extraction of the whole vco, and its refusal
+# of a copy with one varactor deleted
+extracted-test: build/extracted/vco.spice
+	tclsh tests/extracted_vco.tcl build/extracted/vco.spice
 
 # our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every
 # built layout

@@ -25,13 +25,13 @@ set ladder {{2 4.0} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}
 # capacitor, so it is larger.
 set core_fixed    26.5
 set core_inverter {n {w 1u l 0.13u ng 1} p {w 2u l 0.13u ng 1}}
-set fixed         25.2
+set fixed         24.0
 set inverter      {n {w 10u l 0.13u ng 2} p {w 10u l 0.13u ng 2}}
 
 # enable and bias
 set gate_switch   {w 4u l 0.13u ng 2}
 set pullup        {w 2.4u l 0.13u ng 2}   ;# two fingers of at least 1.02 um for the device row
-set precharge     32.5                      ;# cap_cmim side
+set precharge     33.5                      ;# cap_cmim side
 
 # buffer
 set buffer_mirror {w 20u l 0.5u ng 4}       ;# 125 uA, 2.5 times the reference, on vddb

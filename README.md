@@ -30,7 +30,7 @@ make models   # models/spiral.lib from layout/spirals.txt
 make bench    # the VCO core bench at typical, slow_hot and fast_cold (build/bench/vco_core)
 make vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input   # studies outside make test
 make check    # our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every layout (build/check)
-make test     # unit tests, make check, the core bench, then signoff run signoff/vco.toml
+make test     # unit tests, make check, the varactor count on the extracted vco, the core bench, then signoff run signoff/vco.toml
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
