@@ -27,7 +27,7 @@ SPIRAL_GDS := $(SPIRALS:%=build/spiral/%.gds)
 RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds) $(BUFFER_RESISTORS:%=build/pcell/%.gds)
 PAD_GDS := $(PADS:%=build/pad/%.gds)
 
-.PHONY: all layout schematic extract models test unit check extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells buffer-input clean
+.PHONY: all layout schematic extract models test unit check extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share views buffer-input clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -211,6 +211,27 @@ buffer-input: schematic
 vco-extracted-cells: schematic extract
 	@mkdir -p build/study
 	tclsh study/vco_runs.tcl -tank extracted -subcells extracted build/study/vco_xcells | tee build/study/vco_xcells.txt
+
+# the vco's crossings on our extraction of the whole vco
+vco-extracted-crossings: schematic extract
+	@mkdir -p build/study
+	for corner in ss_cold ff_hot tt_wcs_q7 tt_bcs_q13; do \
+		tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted build/study/vco_xvco_crossings $$corner || exit 1; \
+	done | tee build/study/vco_xvco_crossings.txt
+
+# pictures with the names of the subcells: the vco, its tank and its pad for the notes
+# (doc/views, committed), every other sample cell in build/views
+VIEWS_DOC := vco prim_tank analog_pad
+VIEWS := $(filter-out $(VIEWS_DOC),$(filter prim_%,$(CELLS)))
+
+views: $(VIEWS_DOC:%=build/gds/%.gds) $(VIEWS:%=build/gds/%.gds) layout/views.py
+	$(PYTHON) layout/views.py doc/views $(foreach cell,$(VIEWS_DOC),build/gds/$(cell).gds $(cell))
+	$(PYTHON) layout/views.py build/views $(foreach cell,$(VIEWS),build/gds/$(cell).gds $(cell))
+
+# the capacitance that the layout adds on the tank nodes
+tank-share: extract
+	@mkdir -p build/study
+	tclsh study/tank_share.tcl build/extracted/vco.spice | tee build/study/tank_share.txt
 
 vco-crossings: schematic
 	@mkdir -p build/study

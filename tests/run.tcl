@@ -431,6 +431,7 @@ source [file join $root tests mim.tcl]
 source [file join $root tests cuts.tcl]
 source [file join $root tests buffer_input.tcl]
 source [file join $root tests vco_runs.tcl]
+source [file join $root tests tank_share.tcl]
 
 foreach line $listed_misses {
     puts "listed miss: $line"

@@ -45,3 +45,22 @@ test runs-no-subckt {an extraction without the cell's subcircuit fails} -body {
 test runs-not-in-vco {a cell that the vco's netlist does not hold fails} -body {
     extracted_cells [runs_case {cell_d cell_a.spice}] cell_d
 } -returnCodes error -match glob -result {*holds no .subckt cell_d}
+
+test runs-only {only_subckt keeps the named subcircuit and the lines outside any, and drops the others} {
+    only_subckt [join {
+        "* title"
+        ".subckt cell_a a b"
+        "R1 a b 1k"
+        ".ends"
+        ".subckt vco x y"
+        "Xa x y cell_a"
+        ".ends"
+        ".SUBCKT cell_b c"
+        "R2 c 0 2k"
+        ".ENDS"
+        ".end"} \n] vco
+} "* title\n.subckt vco x y\nXa x y cell_a\n.ends\n.end"
+
+test runs-only-none {only_subckt of a cell that the text does not hold keeps only the lines outside subcircuits} {
+    only_subckt ".subckt cell_a a\nR1 a 0 1k\n.ends\n.end" vco
+} ".end"

@@ -1,6 +1,6 @@
 # VCO layout
 
-The vco is laid out from subcells that each pass signoff's drc, lvs and pex on their own, with the schematic that `xschem/vco.tcl` writes for each (`doc/vco_design.md`). vco_pair, vco_bias, vco_buffer and the top cell are drawn; signoff still judges the rows on the schematic (section The top cell).
+The vco is laid out from subcells that each pass signoff's drc, lvs and pex on their own, with the schematic that `xschem/vco.tcl` writes for each (`doc/vco_design.md`). vco_pair, vco_bias, vco_buffer and the top cell are drawn, and signoff judges the rows on our extraction of the top cell (section The top cell).
 
 ## Lines that carry direct current
 
@@ -40,7 +40,7 @@ The reference branch (50 uA) and the bodies carry no current worth sizing. vco_p
 
 ## vco_bias
 
-`layout/vco_bias.tcl` draws the bias and enable cell from the sizes in `xschem/vco_sizes.tcl`, with the device, ladder and mim primitives (`doc/primitives.md`). Along the bottom, left to right: the pull-up M9 (p, 2 fingers of 1.2 um), the inverter's M6 (p, 2 of 5 um), the ladder switch M5 (p, 4 of 5 um), the enable switch M8 (n, 2 of 2 um) and the inverter's M7 (n, 2 of 5 um), each in its own ring with dummies, and the gate-bias ladder Rl0 to Rl4 (rppd 2 um wide) in its p ring. Above the row runs a channel of Metal4 buses, one a net; each Metal2 track of a device rises on its own Metal3 riser to its bus, and each device ring is tied through a Metal2 and Metal3 stack to vddc (n rings) or vss (p rings). Above the channel sits the 32.5 um precharge capacitor C2: its top plate's TopMetal1 runs down past the bottom plate onto a Metal5 island that drops to the pgate bus, and the bottom plate's Metal5 tab drops to the enb bus.
+`layout/vco_bias.tcl` draws the bias and enable cell from the sizes in `xschem/vco_sizes.tcl`, with the device, ladder and mim primitives (`doc/primitives.md`). Along the bottom, left to right: the pull-up M9 (p, 2 fingers of 1.2 um), the inverter's M6 (p, 2 of 5 um), the ladder switch M5 (p, 4 of 5 um), the enable switch M8 (n, 2 of 2 um) and the inverter's M7 (n, 2 of 5 um), each in its own ring with dummies, and the gate-bias ladder Rl0 to Rl4 (rppd 2 um wide) in its p ring. Above the row runs a channel of Metal4 buses, one a net; each Metal2 track of a device rises on its own Metal3 riser to its bus, and each device ring is tied through a Metal2 and Metal3 stack to vddc (n rings) or vss (p rings). Above the channel sits the precharge capacitor C2 (33.5 um, trimmed on the extracted vco, doc/vco_design.md): its top plate's TopMetal1 runs down past the bottom plate onto a Metal5 island that drops to the pgate bus, and the bottom plate's Metal5 tab drops to the enb bus.
 
 | Port | Layer | Place | Net |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The third bus, top, joins the drain of M5 to the ladder's upper end and has no p
 | ladder top: Via1, Via2 and Via3 from its band to the top bus | 0.6 mA | 15, 15 and 9 cuts | 3, 3 and 1.8 mA |
 | ladder lower end: Metal2 riser to the vss bus, Via1, Via2, Via3 | 0.6 mA | 1.6 um; 12, 9 and 9 cuts | 1.6 mA; 2.4, 1.8 and 1.8 mA |
 
-vco_bias passes signoff's drc, lvs and pex and our own latch-up, wide-line and antenna checks, 2775 um2 (`signoff run` on a configuration that lists vco_bias alone, and `make check`). Its extracted netlist has not been simulated in the vco yet; the study that swaps extracted subcells into the vco (`study/vco_runs.tcl`) swaps only prim_tank.
+vco_bias passes signoff's drc, lvs and pex and our own latch-up, wide-line and antenna checks, 2824.1 um2 with C2 at 33.5 um (2775 um2 at 32.5 um; `signoff run signoff/vco.toml` in CI, and `make check`). Its extraction is simulated within the extracted vco (doc/vco_design.md).
 
 ## vco_buffer
 
@@ -149,8 +149,8 @@ The lines that carry DC, sized at the densities of the section above; TopMetal2 
 | vss from the buffer's vss bus to the outer edges and down, Metal4, each side | 7.6 mA (half of 15.2 mA) | 8 um | 8 mA |
 | outp and outn, TopMetal2 | 6 mA each | 6.1 um | 49 mA |
 
-The vss port carries the vco's whole 15.2 mA (the core's 3.7 mA and the buffer's 11.5 mA) only if vss is taken at both outer lines, 7.6 mA each; the left line alone would carry twice its rating. The top cell passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our extraction (`make extract`) and our own latch-up, wide-line and antenna checks, 204650 um2 (`signoff run` on a configuration that lists the vco with `extracted = "build/extracted/vco.spice"`, and `make check`).
+The vss port carries the vco's whole 15.2 mA (the core's 3.7 mA and the buffer's 11.5 mA) only if vss is taken at both outer lines, 7.6 mA each; the left line alone would carry twice its rating. The top cell passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our extraction (`make extract`) and our own latch-up, wide-line and antenna checks, 204340 um2 with the trimmed capacitors (204650 um2 before; `signoff run signoff/vco.toml` in CI, and `make check`).
 
-signoff/vco.toml still holds the vco's schematic to the rows, and `signoff/pending` says why: the two faults patch only the schematic and the sizes, so on the extraction they would not be caught (and vco_buffer's tail at half size no longer folds into three rows), and the fixed capacitor and C2 are not trimmed on the extraction yet.
+signoff/vco.toml names that extraction (`extracted = "build/extracted/vco.spice"`), so signoff's drc, lvs and pex check the drawn vco and its benches and rows run on our extraction. The two faults halve a tail in `xschem/vco_sizes.tcl`, so they reach the layout through vco_pair's and vco_buffer's scripts, and their [[fault]] entries rebuild the schematic and the extracted vco (`make schematic build/extracted/vco.spice`). Each halved layout, built in a patched copy, passes signoff's lvs against its halved schematic (`signoff run` on a configuration that lists the vco alone, `--only lvs`, before the trims of doc/vco_design.md).
 
 The subcells without a spiral are extracted the same way (`make extract`, with Magic's finger rows folded into one device each), and `make vco-extracted-cells` runs the vco bench on the vco schematic whose tank and subcells are those extractions; the top cell's own wiring is still the schematic's there.
