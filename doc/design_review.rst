@@ -16,7 +16,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - A complementary core with a PMOS tail leaves the tail in triode at slow_hot and cannot start at tune 0 V.
      - high
      - NMOS-only pair, PMOS tail into the centre tap of the three-terminal spiral.
-     - On the schematic. ``bench/loop_gain.tcl`` gives the tail 0.578 V source-drain (Vdsat 0.288 V) and 2.235 mA at slow_hot and tune 0 V, and ``make bench`` starts the core there in 12.6 ns. At the ss, -40 C, 1.08 V crossing (``study/crossings.toml``) it starts in 6.4 ns (``doc/vco_design.md``). signoff's vco bench, with the enable, starts it in 23.7 ns at slow_hot and 17.3 ns at that crossing.
+     - On the schematic. ``bench/loop_gain.tcl`` gives the tail 0.578 V source-drain (Vdsat 0.288 V) and 2.235 mA at slow_hot and tune 0 V, and ``make bench`` starts the core there in 12.6 ns. At the ss, -40 C, 1.08 V crossing (``study/crossings.toml``) it starts in 6.4 ns (``doc/vco_design.md``). signoff's vco bench, with the enable, starts the extracted vco in 23.9 ns at slow_hot and in 14.9 ns at that crossing (``doc/vco_design.md``, section The vco after extraction).
    * - 2
      - sg13_hv_svaricap stops a transient above about 52 C, so every slow_hot run would be void.
      - high
@@ -26,7 +26,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - With SVaricap units and a large core the band misses 1.80 to 1.90 GHz at the corners.
      - high
      - Smaller NMOS-only core, AC-coupled MOS varactors, a band budget with buffer, pads and wiring included.
-     - Partly. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 79.5, 53.6 and 60.9 MHz of margin at typical, slow_hot and fast_cold, and the four crossings in ``study/crossings.toml`` with 23.8 MHz or more (``doc/vco_design.md``). signoff's vco bench, with the buffer, covers it on the schematic with 37.2 MHz or more at the three corners. The vco's layout and its extracted run are not built yet.
+     - On the extracted vco. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 79.5, 53.6 and 60.9 MHz of margin at typical, slow_hot and fast_cold. signoff's vco bench covers it on our extraction of the drawn vco, with the fixed capacitor trimmed there, with 73.3, 65.6 and 61.6 MHz in the clean CI run, and the four crossings of ``study/crossings.toml`` with 22.6 MHz or more (``make vco-extracted-crossings``, ``doc/vco_design.md``).
    * - 4
      - A buffer that switches fully still gives 0.71 to 0.76 Vpp with half the core tail, so the half-tail fault is not caught.
      - high
@@ -46,7 +46,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - Start-up counted from the enable edge includes 32 ns of mirror turn-on, and a kick at the edge decays before the core has gain.
      - medium
      - Mirror gate precharged from en so the tail settles within 10 ns at slow_hot. The kick comes when the tail reaches 90 %.
-     - On the schematic. C2 precharges the mirror gate from enb, and the tail reaches 90 % in 0.93 ns at slow_hot (1.19 ns at worst over the mismatch samples, 5.99 ns at the ff, 125 C, 1.08 V crossing). The vco bench measures that time in a first run and kicks the tank at it, and start-up counted from the en edge is 23.7 ns at slow_hot (``doc/vco_design.md``). The layout run is not built yet.
+     - On the schematic. C2 precharges the mirror gate from enb, and the tail reaches 90 % in 0.93 ns at slow_hot (1.19 ns at worst over the mismatch samples, 5.99 ns at the ff, 125 C, 1.08 V crossing). The vco bench measures that time in a first run and kicks the tank at it. On the extracted vco, with C2 trimmed to 33.5 um, the tail reaches 90 % in 6.49 ns at slow_hot (8.31 ns at worst over the samples) and start-up is 23.9 ns there, in the clean CI run. At the ss, -40 C, 1.08 V crossing the extracted tail takes 11.4 ns, over the 10 ns, which no row holds (``doc/vco_design.md``).
    * - 8
      - A guard-ring check that accepts any enclosing ring of the right type misses a removed inner ring.
      - medium
@@ -56,12 +56,12 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - CI time exceeds 60 minutes with full mismatch, finger-by-finger extraction and two ngspice threads.
      - high
      - Mismatch only on core_current, merged fingers, one ngspice thread a run, the whole signoff run timed on two cores.
-     - Partly. The clean CI run with the core bench, signoff's vco bench on the schematic (three corners, eight mismatch samples each, both faults at three corners, one ngspice thread a run), the pad bench, the tank and pad cells and our own rule checks took 9 min 19 s under ``taskset -c 0,1``, of which the spec check took 292 s and the faults 63 s. The extracted vco runs are not built yet.
+     - Partly. The clean CI run with the core bench, signoff's vco bench on the schematic (three corners, eight mismatch samples each, both faults at three corners, one ngspice thread a run), the pad bench, the tank and pad cells and our own rule checks took 9 min 19 s under ``taskset -c 0,1`` on the schematic. With the rows judged on the extracted vco (three corners, eight samples each) and both faults rebuilding and re-extracting it, the clean CI run took 16 min 13 s under ``taskset -c 0,1``, of which the spec check took 484 s and the faults 110 s.
    * - 10
      - Rp falls with the square of frequency, to 0.86 of its value at the bottom of the band.
      - medium
      - The pair is sized for start-up at slow_hot and tune 0 V.
-     - Partly. The pair is now 120 um on a 1:50 tail. ``bench/loop_gain.tcl`` gives a loop gain of 1.31 at slow_hot and tune 0 V, at 1662 MHz where Rp is lowest, and ``make bench`` a start-up of 12.6 ns there. With the first 80 um pair and 1:40 tail the loop gain was 1.04 and start-up 63 ns. signoff's vco bench meets the startup row on the schematic with 23.7 ns at slow_hot. The layout run is not built yet.
+     - Partly. The pair is now 120 um on a 1:50 tail. ``bench/loop_gain.tcl`` gives a loop gain of 1.31 at slow_hot and tune 0 V, at 1662 MHz where Rp is lowest, and ``make bench`` a start-up of 12.6 ns there. With the first 80 um pair and 1:40 tail the loop gain was 1.04 and start-up 63 ns. signoff's vco bench meets the startup row on the extracted vco with 23.9 ns at slow_hot, in the clean CI run.
    * - 11
      - Magic's generators for the SVaricap and the spiral give layouts that the kit's KLayout deck refuses.
      - high
@@ -96,7 +96,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - Eight segments made the vco transients too slow for the CI budget.
      - high
      - At most four segments a side, each one merged device with one bias resistor, and one transient timed under ``taskset -c 0,1``.
-     - Partly. Four segments, one device and one resistor each. One 75 ns core transient at typical took 4.4 to 5.4 s under ``taskset -c 0,1`` on the schematic with the series resistors, and the clean CI run with the core bench took 3 min 39 s (``doc/vco_design.md``). The extracted transient is not built yet.
+     - Partly. Four segments, one device and one resistor each. One 75 ns core transient at typical took 4.4 to 5.4 s under ``taskset -c 0,1`` on the schematic with the series resistors, and the clean CI run with the core bench took 3 min 39 s. One 75 ns transient of the extracted vco took 11.0 and 12.5 s, and the clean CI run with the vco bench on the extracted vco 16 min 13 s (``doc/vco_design.md``, section Time).
    * - 18
      - The bias resistors' noise through the segments' gains gave about -114 dBc/Hz, while a bench that takes noise only at the tank would print about -127 dBc/Hz.
      - medium
@@ -126,9 +126,9 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - An extraction keeps the tied-off dummies of the pairs and mirrors, whose drain and source share a node, and a bench that takes every MOS with drain and source on one node as a varactor would count more than eight on the extracted vco, or, if loosened, miss a lost varactor.
      - medium
      - Varactors are found by drain and source on tune and the gate on a resistor of the same subcircuit.
-     - Partly. ``bench/varactor.tcl`` finds them so, and tests/vco.tcl refuses a copy of the vco with one varactor deleted (7 of 8) and counts eight with tied-off dummies added on vss, vddc and tune, the forms that our extraction writes (``make extract`` of prim_tank, vco_pair and vco_buffer). On the vco with the tank and every drawn subcell extracted (``make vco-extracted-cells``) the bench found its eight varactors at the three corners. The extracted vco itself is not drawn yet.
+     - On the extracted vco. ``bench/varactor.tcl`` finds them so, and tests/vco.tcl refuses a copy of the vco with one varactor deleted (7 of 8) and counts eight with tied-off dummies added on vss, vddc and tune, the forms that our extraction writes (``make extract`` of prim_tank, vco_pair and vco_buffer). On our extraction of the drawn vco, ``tests/extracted_vco.tcl`` (in ``make test``) finds exactly eight varactors, the tail and the gates, and refuses a copy of that netlist with one varactor deleted, and signoff's vco bench ran on it at every corner and sample of the clean CI run.
    * - 24
      - The CI line leaves out its costliest runs: the noise bench's long transient, the extracted vco's transients and a layout fault that rebuilds and re-extracts the vco.
      - medium
      - Each is timed under ``taskset -c 0,1`` before it enters CI; the noise transient runs outside CI.
-     - Partly. One 75 ns transient of the vco with the tank and every drawn subcell extracted took 9.0 s and 6.8 s (typical, tune 0.6 V, ``doc/vco_design.md``), so the vco bench's 81 transients would take about 11 min on one core. The whole extracted vco, its layout fault and the noise bench are not built, so they are not timed.
+     - Partly. One 75 ns transient of the extracted vco took 11.0 s and 12.5 s (typical, tune 0.6 V, ``ngspice -b`` under ``taskset -c 0,1``), and the half_buffer_tail fault, which rebuilds and re-extracts the vco, 98 s and 109 s whole in two runs. From them the vco bench's 81 transients come to some 8 min on two cores and the two faults to about 2 min; in the clean CI run the spec check took 484 s, the faults 110 s and the whole run 16 min 13 s (``doc/vco_design.md``, section Time). The noise bench is not built, so it is not timed.

@@ -172,7 +172,7 @@ Every sample cell is in `signoff/vco.toml` and passes signoff's drc, lvs and pex
 | prim_varactor_array | varactor_array, finger 2.5, l 0.5, 1 dummy, segments of 68, 24, 24 and 68 fingers on 40, 23, 23 and 40 um MIMs with rb_large, rb_small, rb_small and rb_large | the tank study's banks (170 and 60 um varactors), 26546 um2 |
 | prim_varactor_array_2 | varactor_array, finger 2.0, l 0.4, 1 dummy, segments of 32 and 16 fingers on 20 and 12 um MIMs with rb_small and rb_large | second point, 4438.2 um2 |
 | prim_varactor_array_3 | varactor_array, finger 10, l 0.5, 4 dummies, ring 2 um, segments of 2 and 8 fingers on 5 and 75 um MIMs with rb_short (0.5 by 0.5 um) and rb_long (5 by 50 um) | third point, widest finger with the shortest and the largest rppd, 29609 um2 |
-| prim_tank | tank: spiral_4n1, the prim_varactor_array segments and a 25.2 um fixed capacitor; signed off on our own extraction | the vco's tank, 132599 um2 (`doc/vco_design.md`) |
+| prim_tank | tank: spiral_4n1, the prim_varactor_array segments and the vco's fixed capacitor (`fixed` in `xschem/vco_sizes.tcl`, 24.0 um); signed off on our own extraction | the vco's tank, 132280 um2 (`doc/vco_design.md`) |
 | prim_rf_pad | rf_pad pad60, exit at the bottom, shield pitch 2 um | the vco's output pad, 4680 um2 |
 | prim_rf_pad_2 | rf_pad pad80, exit to the right, shield pitch 1 um | second point, 7840 um2 |
 | prim_rf_pad_3 | rf_pad pad34 (34.2 um), a 30 um exit of 7 um to the left, 10 um strips on 0.3 um slots, no inset | third point, smallest pad, widest exit and strips, 1648.4 um2 |

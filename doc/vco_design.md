@@ -236,7 +236,7 @@ tankp and tankn are named nets of the cell, and the bench probes and kicks them 
 |---|---|---|
 | M8 | sg13_lv_nmos 4 um / 0.13 um in two fingers | en switch in the reference branch |
 | M9 | sg13_lv_pmos 2.4 um / 0.13 um in two fingers | holds the mirror gate at vddc with en low |
-| C2 | cap_cmim 32.5 um square | precharge of the mirror gate from enb, grown from 32 um with the buffer's 20 um M10 on pgate |
+| C2 | cap_cmim 33.5 um square | precharge of the mirror gate from enb, grown from 32 um with the buffer's 20 um M10 on pgate and to 33.5 um on the extracted vco |
 | M6, M7 | 10 um / 0.13 um each | inverter for enb, which drives the ladder switch and C2 |
 | M10, M12 | sg13_lv_pmos 20 um / 0.5 um in four fingers on vddb, sg13_lv_nmos 10 um / 0.3 um diode in two fingers | 125 uA, 2.5 times the reference, for the buffer's tail |
 | M13 | sg13_lv_nmos 800 um / 0.3 um in 160 fingers of 5 um | buffer tail, 1:80, 10 mA nominal |
@@ -246,7 +246,7 @@ tankp and tankn are named nets of the cell, and the bench probes and kicks them 
 | M14, M15 | sg13_lv_nmos 120 um / 0.13 um in 24 fingers of 5 um | buffer pair, drains on outp and outn |
 | R3, R4 | rppd 40 um wide, 0.5 um long (about 5 ohm) | source degeneration |
 | dantenna, dpantenna in each analog_pad | 40 um by 1.1 um each | pad to vss, and pad to vddb |
-| C1 | cap_cmim 25.2 um square | fixed tank capacitor, trimmed from the core's 26.5 um |
+| C1 | cap_cmim 24.0 um square | fixed tank capacitor, trimmed on the extracted vco (25.2 um on the schematic with the extracted tank, 26.5 um in the core bench's cell) |
 
 The buffer's input replaces the 100 fF estimate that the core bench puts on each tank node, which first brought the fixed capacitor to 26.2 um. The extracted tank cell then showed the band 33 to 64 MHz lower than the schematic (below), so the fixed capacitor is 25.2 um, which centres the band for the extracted tank and leaves the schematic alone 37.2 MHz above the bottom of the band at fast_cold with the present sizes. The pads' diodes grew from the first 3 um squares to the analog pad's 40 um by 1.1 um stripes, which add about 16 fF more to each pad as the kit models them and lowered the pad swing by about 1.5 %.
 
@@ -285,7 +285,7 @@ signoff runs `tclsh bench/vco.tcl` as the command of [[bench]] vco, on the cell 
 
 Start-up counts from the en edge to 90 % of the settled tank amplitude, frequency is taken after the gate bias has settled, and the core current, the buffer's current (buffer_current_ma, the mean current of both pads' feed, for the width of the buffer's lines) and the pad swing and harmonics come from the last 10 ns. Each gate's peaks over the whole run from the en edge are printed beside them (section Oxide). The band margin uses the two ends, because the tuning curve rises monotonically (core bench table above). Where a run gives no figure (no oscillation), the script prints a note and no number, and signoff then finds the figure missing.
 
-`signoff sim signoff/vco.toml vco --schematic` (nominal runs, and eight mismatch samples at each corner), with the 25.2 um fixed capacitor:
+`signoff sim signoff/vco.toml vco --schematic` (nominal runs, and eight mismatch samples at each corner), with the 25.2 um fixed capacitor and C2 at 32.5 um, before the trims on the extracted vco:
 
 | Figure | typical | slow_hot | fast_cold | Row |
 |---|---|---|---|---|
@@ -329,20 +329,7 @@ With the tank and every drawn subcell (vco_pair, vco_bias, vco_buffer, the two a
 
 Against the extracted tank alone the extracted subcells lower the band by 22 to 36 MHz, most at the top, where the tank holds least capacitance: the buffer's extraction adds about 67 fF a node (section Buffer input), and the pair's and the bias cell's lines add more. At slow_hot the top of the band keeps only 8.5 MHz, so the fixed capacitor has to shrink once the whole vco is extracted. At slow_hot the tail takes 11.5 ns to reach 90 %, beyond our 10 ns target, and start-up 31.2 ns. The extracted lines on pgate (the bias cell's pgate bus, the precharge capacitor's lead and the pair's reference collector) slow the precharge as M10's gate did on the schematic, so C2 has to be set again on the extracted vco, where fast_cold's largest gate figure (1.287 V) leaves room for a larger one. Both trims wait for the top cell, whose own wiring adds to these figures. A first sweep on the same netlist, each capacitor's w and l edited in a copy (scratch runs under `taskset -c 2-5`, nominal, the extracted parasitics beside the two capacitors left as they were), shows where the trims will land. Shrinking the fixed capacitor to 24.0 um balances the limits at 60.2 MHz (fast_cold, bottom), 71.8 MHz (typical) and 67.9 MHz (slow_hot, top), where 23.5 um gives 46.7 MHz at fast_cold and 24.5 um 42.9 MHz at slow_hot. With 24.0 um, C2 at 33.0, 33.5 and 34.0 um brings the slow_hot tail to 9.17, 6.23 and 2.11 ns and its start-up to 26.0, 24.9 and 24.0 ns, while fast_cold's tail peaks at 1.37, 1.43 and 1.50 times its settled current and its largest gate figure rises to 1.296, 1.297 and 1.299 V, nominal, some 20 mV inside the rating before the samples' spread of about 13 mV. One 75 ns transient of this netlist at typical and tune 0.6 V (the typical tune0 deck of the run, with tune set to 0.6 V, `ngspice -b` under `taskset -c 0,1`) took 9.0 s and 6.8 s.
 
-On our extraction of the drawn vco top cell (`make extract`, then the vco bench on `build/extracted/vco.spice` with signoff's form of header, as `study/vco_runs.tcl` runs it; nominal runs):
-
-| Figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| Bottom, top (MHz) | 1690.9, 1972.1 | 1650.4, 1906.5 | 1706.5, 2012.4 |
-| band_margin_mhz | 72.1 | 6.5 | 93.5 |
-| core_current_ma | 3.195 | 2.777 | 3.636 |
-| buffer_current_ma | 9.336 | 7.269 | 11.46 |
-| pad_swing_vpp | 0.986 | 0.560 | 1.260 |
-| startup_ns | 8.2 | 30.3 | 4.2 |
-| Tail to 90 % (ns) | 0.45 | 11.6 | 0.27 |
-| Largest gate figure (V) | 1.254 | 1.228 | 1.286 |
-
-The top cell's own wiring moves the figures little from those with the extracted subcells: the band by a further 1 to 2 MHz down. All four rows are met at the three nominal corners, with 6.5 MHz of band at slow_hot's top. The mismatch samples, the fixed capacitor's and C2's trims and the faults on the layout are not run on the extraction yet (`signoff/pending`).
+The drawn vco on our extraction, and the trims of the fixed capacitor and C2 made on it, are in section The vco after extraction.
 
 At the crossings (`make vco-crossings`, the same bench with signoff's form of header, nominal runs), on the schematic and with the extracted tank (`tclsh study/vco_runs.tcl -corners study/crossings.toml -tank extracted build/study/vco_xtank_crossings`):
 
@@ -364,11 +351,104 @@ The schematic misses the bottom of the band by 4.7 MHz at typical transistors wi
 | half_tail, pad_swing_vpp | 0.586 | 0.0000006 (no start) | 0.998 |
 | half_buffer_tail, pad_swing_vpp | 0.548 | 0.387 | 0.692 |
 
-Both fail pad_swing at slow_hot, and `signoff run` counts both as caught. At typical and fast_cold the design still meets the row with either tail halved, which `signoff/pending` lists.
+Both fail pad_swing at slow_hot, and `signoff run` counts both as caught. At typical and fast_cold the design still meets the row with either tail halved, which `signoff/pending` lists. These figures are the schematic's before the trims; the faults now run on the extracted vco (section The vco after extraction).
+
+## The vco after extraction
+
+signoff judges the rows on our extraction of the drawn vco (`make extract`, `build/extracted/vco.spice`, doc/vco_layout.md). The extraction's wiring lowers the band, so the fixed capacitor C1 and the precharge capacitor C2 were trimmed on it. Each trial changed the sizes in a copy of the project, rebuilt the layout and the extraction, and ran `signoff sim` on a configuration that names the extraction (nominal runs, `taskset` on two cores each):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 15 | C1 23.6, 24.0 and 24.4 um, C2 33.5 um | smallest band margins 50.8 MHz (fast_cold), 61.6 MHz (fast_cold) and 45.9 MHz (slow_hot); 24.0 um chosen |
+
+With C2 at 33.5 um the slow_hot tail reaches 90 % in 6.5 ns, inside our 10 ns target (11.6 ns at 32.5 um), and start-up there is 23.9 ns (30.3 ns at 32.5 um). The schematic is no longer trimmed: with these sizes it keeps only 2.0 MHz of band at fast_cold, and its largest gate figure at fast_cold is 1.321 V, 1 mV over the rating, because its pgate node lacks the extracted wiring that slows the precharge. The schematic is not the signed-off view, and the extraction keeps the gates inside the rating (below).
+
+The figures of the three views at the present sizes, nominal runs. The schematic and the schematic with the extracted tank come from `tclsh study/vco_runs.tcl FOLDER CORNER` and `tclsh study/vco_runs.tcl -tank extracted FOLDER CORNER`, one corner a run under `taskset`. The extracted vco's come from the clean CI run (`signoff run signoff/vco.toml`, the spec check), which also ran eight mismatch samples at each corner:
+
+| Figure | Corner | Schematic | Extracted tank | Extracted vco |
+|---|---|---|---|---|
+| Bottom, top (MHz) | typical | 1789.3, 2142.6 | 1752.1, 2068.4 | 1726.7, 2027.7 |
+| | slow_hot | 1752.4, 2076.3 | 1714.7, 2005.3 | 1689.5, 1965.6 |
+| | fast_cold | 1798.0, 2181.8 | 1762.7, 2105.1 | 1738.4, 2064.0 |
+| band_margin_mhz | typical | 10.7 | 47.9 | 73.3 |
+| | slow_hot | 47.6 | 85.3 | 65.6 |
+| | fast_cold | 2.0 | 37.3 | 61.6 |
+| core_current_ma | typical | 3.195 | 3.196 | 3.197 (3.158 to 3.222 in the samples) |
+| | slow_hot | 2.782 | 2.782 | 2.778 (2.746 to 2.798) |
+| | fast_cold | 3.637 | 3.636 | 3.636 (3.595 to 3.670) |
+| pad_swing_vpp | typical | 1.004 | 1.003 | 0.994 |
+| | slow_hot | 0.637 | 0.622 | 0.590 |
+| | fast_cold | 1.269 | 1.269 | 1.264 |
+| startup_ns | typical | 7.5 | 6.2 | 7.1 |
+| | slow_hot | 18.9 | 17.5 | 23.9 |
+| | fast_cold | 4.5 | 3.5 | 3.9 |
+| Tail to 90 % (ns) | typical | 0.35 | 0.34 | 0.44 |
+| | slow_hot | 0.68 | 0.64 | 6.49 (4.55 to 8.31) |
+| | fast_cold | 0.23 | 0.23 | 0.27 |
+| Largest gate figure (V) | typical | 1.289 | 1.275 | 1.265 (1.268) |
+| | slow_hot | 1.234 | 1.228 | 1.228 (1.229) |
+| | fast_cold | 1.321 | 1.309 | 1.296 (1.302) |
+| buffer_current_ma | fast_cold | 11.51 | 11.51 | 11.47 (12.03) |
+
+All four rows are met on the extracted vco at the three corners and in every sample: the smallest margins are 61.6 MHz on the band at fast_cold, 0.090 Vpp on the swing and 26.1 ns on start-up at slow_hot, and 0.330 mA on the current in fast_cold's sample 8. No gate passes the 1.32 V rating in any run. The extracted tank and the schematic still have the fixed capacitor of the extracted vco, so their bands sit 25 to 118 MHz higher. The buffer draws up to 12.03 mA (fast_cold, sample 4), just over the 12 mA its lines are drawn for (`signoff/pending`, plan:case:buffer_lines). The currents with en low read up to 0.62 uA on the extracted vco against some 3 nA on the schematic, still under our 1 uA target; where that comes from has not been examined.
+
+At the crossings of `study/crossings.toml` on the extracted vco (`make vco-extracted-crossings`, which runs `tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted`; nominal runs, one crossing a run under `taskset`):
+
+| Crossing | Bottom, top (MHz) | band_margin_mhz | core_current_ma | pad_swing_vpp | startup_ns | Tail to 90 % (ns) | Largest gate figure (V) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V, wcs, ind_q 7 | 1722.9, 1974.5 | 74.5 | 2.770 | 0.687 | 14.9 | 11.4 | 1.234 |
+| ff, 125 C, 1.08 V, bcs, ind_q 13 | 1741.4, 2054.2 | 58.6 | 3.435 | 1.109 | 9.0 | 6.94 | 1.238 |
+| tt, wcs passives, ind_q 7 | 1667.8, 1965.9 | 65.9 | 3.145 | 0.842 | 7.8 | 0.38 | 1.238 |
+| tt, bcs passives, ind_q 13 | 1777.4, 2086.5 | 22.6 | 3.252 | 1.050 | 6.9 | 0.47 | 1.270 |
+
+Every row's figure holds at the four crossings. The smallest band margin is 22.6 MHz, at typical transistors with bcs passives. At ss, -40 C and 1.08 V the tail takes 11.4 ns to reach 90 %, over our 10 ns target, which no row holds; start-up there is 14.9 ns.
+
+### Faults on the extracted vco
+
+Each fault's patch halves a tail in `xschem/vco_sizes.tcl` and in the schematics written from it, and vco_pair's and vco_buffer's scripts draw the halved tail from those sizes (doc/vco_layout.md), so the fault's build (`make schematic build/extracted/vco.spice`) re-extracts the vco with it. In the clean CI run:
+
+| Fault | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| half_tail, pad_swing_vpp | 0.551 | 0.0000019 (no start) | 0.945 |
+| half_buffer_tail, pad_swing_vpp | 0.549 | 0.378 | 0.693 |
+
+signoff counts both as caught at slow_hot. At typical and fast_cold the extracted vco still meets the swing row with either tail halved, which `signoff/pending` lists.
+
+### Time
+
+One 75 ns transient of the extracted vco at typical and tune 0.6 V (the typical tune 0 deck of a `signoff sim` run with tune set to 0.6 V, `ngspice -b` under `taskset -c 0,1`) took 11.0 s and 12.5 s, against 4.4 to 5.4 s for the core schematic. The half_buffer_tail fault took 98 s and 109 s whole (the patch, the rebuild and re-extraction of the vco in 10 s and 11 s, then pad_swing at the three corners) in two runs under `taskset -c 0,1`, each beside the half_tail fault: a `signoff run signoff/vco.toml --only faults` before the trims and the clean CI run. That whole run, on a clean clone with an empty HOME under `taskset -c 0,1`, took 16 min 13 s, of which the spec check took 484 s and the faults 110 s, inside our 30 min target.
+
+### Capacitance that the layout adds
+
+`make tank-share` (`tclsh study/tank_share.tcl build/extracted/vco.spice`) sums the extracted capacitors with one end on a tank node:
+
+| Node | Total (fF) | To the other tank node | To the varactor gates | To every other net |
+|---|---|---|---|---|
+| tankp | 212.5 | 21.0 | 66.2 | 125.3 |
+| tankn | 226.1 | 21.0 | 66.2 | 138.8 |
+
+tankn carries 13.5 fF more than tankp, mostly the fixed capacitor's TopMetal1 bridge to tankn and its place left of the centre lane. The capacitance to the gates sits across the coupling capacitors, in series with the varactors. The whole effect of the layout, the devices' own extracted parasitics and the buffer's and gates' nets included, shows in the frequencies of the table above: with the same sizes, the schematic's band ends and the extracted vco's give the extracted tank 6.9 % more capacitance at the bottom of the band at typical (1 - (1726.7 / 1789.3)^2 of the extracted total) and 10.4 % at the top, where the varactors hold least.
+
+### Areas
+
+From signoff's figures in the clean CI run:
+
+| Cell | Area (um2) |
+|---|---|
+| vco_pair | 1732.6 |
+| vco_bias | 2824.1 |
+| vco_buffer | 10328 |
+| analog_pad (each) | 7679.3 |
+| prim_tank (the tank as its own cell) | 132280 |
+| vco, 265.74 by 768.93 um | 204340 |
+
+The spiral and the varactor array take most of the vco. `make views` draws the picture below with KLayout (`layout/views.py`), with the subcells named.
+
+![The vco top cell](views/vco.png)
 
 ## The tank cell after extraction
 
-prim_tank is the tank as it will sit in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the 25.2 um fixed capacitor below the array, left of the centre lane, its bottom plate bridged to tankn on TopMetal1 so that the lane stays free for the vco's lines. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 132599 um2. Moving the fixed capacitor off the lane lowered the extracted tank's band by 1.2 to 1.9 MHz (the tankp bus now runs over the bridge on tankn).
+prim_tank is the tank as it sits in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the vco's fixed capacitor below the array (25.2 um in the runs of this section, 24.0 um since the trim on the extracted vco, when the cell became 132280 um2; `make tank-ac` was not run again with it), left of the centre lane, its bottom plate bridged to tankn on TopMetal1 so that the lane stays free for the vco's lines. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 132599 um2. Moving the fixed capacitor off the lane lowered the extracted tank's band by 1.2 to 1.9 MHz (the tankp bus now runs over the bridge on tankn).
 
 `make tank-ac` runs the cell alone at typical with the taps at the vco's operating point (0.2797, 0.4448, 0.5936 and 0.7128 of 1.2 V), the centre tap held at 0.511 V and the varactors' series resistance in both netlists, and drives it with a differential AC current. f0 is where the impedance's imaginary part crosses zero and Q is f0 over the -3 dB width:
 
