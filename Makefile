@@ -27,7 +27,7 @@ SPIRAL_GDS := $(SPIRALS:%=build/spiral/%.gds)
 RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds) $(BUFFER_RESISTORS:%=build/pcell/%.gds)
 PAD_GDS := $(PADS:%=build/pad/%.gds)
 
-.PHONY: all layout schematic extract models test unit check extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share views buffer-input clean
+.PHONY: all layout schematic extract models test unit check guard-ring extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share views buffer-input clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -127,9 +127,15 @@ test:
 extracted-test: build/extracted/vco.spice
 	tclsh tests/extracted_vco.tcl build/extracted/vco.spice
 
-# our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every
-# built layout
-check: $(GDS)
+# every MOS device in its own innermost ring of its kind, on every built layout
+guard-ring: $(GDS)
+	@mkdir -p build/check
+	@$(PYTHON) checks/guard_ring.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) > build/check/guard_ring.txt; \
+		status=$$?; cat build/check/guard_ring.txt; exit $$status
+
+# the guard rings, our own latch-up distance and wide-line spacing, and the kit's antenna
+# rules, on every built layout
+check: $(GDS) guard-ring
 	@mkdir -p build/check
 	@$(PYTHON) checks/latchup.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) > build/check/latchup.txt; \
 		status=$$?; cat build/check/latchup.txt; exit $$status

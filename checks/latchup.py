@@ -1,15 +1,12 @@
 import argparse
 import json
 import math
-import os
 import sys
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
-from gds_cell import read_cell
+from gds_cell import kit_file, read_cell, read_layer_file, regions
 
-KIT = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech")
 CIRCLE_POINTS = 1024
 
 NEEDED = {
@@ -30,14 +27,6 @@ class CheckError(Exception):
 
 
 # KIT FILES
-def kit_file(given, *parts):
-    if given:
-        return given
-    if not os.environ.get("PDK_ROOT"):
-        raise CheckError("PDK_ROOT is not set, so the kit's files cannot be found")
-    return os.path.join(os.environ["PDK_ROOT"], KIT, *parts)
-
-
 def read_limit(path):
     try:
         with open(path) as handle:
@@ -57,49 +46,8 @@ def read_limit(path):
     return limit
 
 
-# The kit's sg13g2.map lists only the metal, via and LEF layers, so the names and
-# GDS numbers come from the kit's layer properties file, which lists every layer.
-def read_layer_file(path):
-    try:
-        tree = ElementTree.parse(path)
-    except OSError as error:
-        raise CheckError(f"cannot read the layer file {path}: {error.strerror}")
-    except ElementTree.ParseError as error:
-        raise CheckError(f"cannot parse the layer file {path}: {error}")
-
-    numbers = {}
-    for entry in tree.getroot().iter("properties"):
-        name = entry.findtext("name")
-        if name not in NEEDED.values() or name in numbers:
-            continue
-        source = entry.findtext("source") or ""
-        try:
-            layer, datatype = (int(word) for word in source.split("@")[0].split("/"))
-        except ValueError:
-            raise CheckError(f"{path}: cannot parse the source '{source}' of {name}")
-        numbers[name] = (layer, datatype)
-
-    missing = [name for name in NEEDED.values() if name not in numbers]
-    if missing:
-        raise CheckError(f"{path} has no entry for {', '.join(missing)}")
-    return {key: numbers[name] for key, name in NEEDED.items()}
 
 
-# LAYOUT
-# A layer with shapes but no area would pass silently, so it fails.
-def regions(layout, cell, numbers):
-    shapes = {}
-    for key, (layer, datatype) in numbers.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            shapes[key] = db.Region()
-            continue
-        found = db.RecursiveShapeIterator(layout, cell, index)
-        found.shape_flags = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
-        shapes[key] = db.Region(found).merged()
-        if shapes[key].is_empty() and not found.at_end():
-            raise CheckError(f"{cell.name}: {NEEDED[key]} has shapes but no area")
-    return shapes
 
 
 # DERIVED LAYERS
@@ -117,8 +65,10 @@ def nplus_and_ties(layout, cell, shapes):
     nplus = (nactiv & pwell) - shapes["gatpoly"]
     ptap = pactiv & pwell
 
+    # KLayout's covering drops a tie that any Cont crosses the edge of, even one that
+    # also holds a whole Cont, so the ties are picked by the Conts inside them
     contacts = shapes["cont"].inside(shapes["metal1"])
-    ties = ptap.covering(contacts)
+    ties = ptap.interacting(contacts.inside(ptap))
     return nplus, ties
 
 
@@ -194,7 +144,7 @@ def largest_distance(nplus, ties):
 # CHECK
 def check_cell(path, name, numbers, limit):
     layout, cell = read_cell(path, name, CheckError)
-    nplus, ties = nplus_and_ties(layout, cell, regions(layout, cell, numbers))
+    nplus, ties = nplus_and_ties(layout, cell, regions(layout, cell, numbers, NEEDED, CheckError))
     if nplus.is_empty():
         return True, "no N+ area outside NWell"
     if ties.is_empty():
@@ -216,8 +166,8 @@ def main():
         parser.error("give a cell name after every GDS file")
 
     try:
-        numbers = read_layer_file(kit_file(arguments.layers, "sg13g2.lyp"))
-        limit = read_limit(kit_file(arguments.rules, "drc", "rule_decks", "sg13g2_tech_default.json"))
+        numbers = read_layer_file(kit_file(arguments.layers, CheckError, "sg13g2.lyp"), NEEDED, CheckError)
+        limit = read_limit(kit_file(arguments.rules, CheckError, "drc", "rule_decks", "sg13g2_tech_default.json"))
     except CheckError as error:
         sys.stderr.write(f"latchup: {error}\n")
         print("FAIL latchup: not run")

@@ -51,7 +51,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - A guard-ring check that accepts any enclosing ring of the right type misses a removed inner ring.
      - medium
      - The innermost ring of each device must be closed, of its type, and enclose no device of the other type.
-     - Not built yet. checks/guard_ring and the missing-guard-ring fault are pending. The xpair and mirror primitives already give each row its own ring (``tests/run.tcl``, ring tests).
+     - On every layout. ``checks/guard_ring.py`` judges each MOS device's innermost closed ring in ``make check``, and its tests include the inner ring removed while an outer ring of the right type stays (``tests/guard_ring.tcl``, ``doc/checks.md``). The fault missing_guard_ring removes the ring around the vco's core pair, and signoff's faults check counts it caught when the check names that device.
    * - 9
      - CI time exceeds 60 minutes with full mismatch, finger-by-finger extraction and two ngspice threads.
      - high

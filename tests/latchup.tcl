@@ -38,7 +38,7 @@ test latchup-generator {the generator writes every case of the table} -body {
     exec $latchup_python [file join $root tests make_latchup_cases.py] \
         [file join $root tests cases latchup_cases.txt] $latchup_folder
     llength [glob -directory $latchup_folder latchup_*.gds]
-} -result 17
+} -result 18
 
 # FIGURES
 # diagonal: the far corner (14, 13) of the area to the tie corner (2, 2) is
@@ -53,6 +53,7 @@ foreach {name description figure status} {
     nwell             {N+ inside NWell 40 um away is left out}  8.000  0
     gate_end          {N+ under GatPoly is left out}            17.000 0
     far_tie           {uncontacted p+ beside the area is no tie} 26.000 1
+    edge_cont         {a tie with a whole Cont and one across its edge is a tie} 8.000 0
 } {
     test latchup-$name $description {
         lassign [latchup_case $name] result area code verdict

@@ -3,6 +3,10 @@ import sys
 
 import klayout.db as db
 
+import case_boxes
+
+PROGRAM = "make_latchup_cases.py"
+
 # GDS numbers from the kit's layers_def.drc
 LAYERS = {
     "Activ": (1, 0),
@@ -16,35 +20,11 @@ CONT_UM = 0.16
 
 
 def stop(message):
-    sys.stderr.write(f"make_latchup_cases.py: {message}\n")
-    sys.exit(1)
+    case_boxes.stop(PROGRAM, message)
 
 
 def read_cases(table):
-    cases = {}
-    try:
-        with open(table) as lines:
-            for number, line in enumerate(lines, 1):
-                words = line.split("#")[0].split()
-                if not words:
-                    continue
-                if len(words) != 6:
-                    stop(f"{table} line {number}: needs case layer x0 y0 x1 y1")
-                case, layer = words[:2]
-                if layer != "tie" and layer not in LAYERS:
-                    stop(f"{table} line {number}: unknown layer {layer}")
-                try:
-                    box = [float(word) for word in words[2:]]
-                except ValueError:
-                    stop(f"{table} line {number}: the box must be four numbers")
-                if box[0] >= box[2] or box[1] >= box[3]:
-                    stop(f"{table} line {number}: the box is empty")
-                cases.setdefault(case, []).append((layer, box))
-    except OSError as error:
-        stop(f"cannot read {table}: {error.strerror}")
-    if not cases:
-        stop(f"{table} holds no case")
-    return cases
+    return case_boxes.read_cases(table, {"tie"} | set(LAYERS), PROGRAM)
 
 
 def write_case(folder, name, boxes):

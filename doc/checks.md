@@ -1,8 +1,45 @@
 # Own rule checks
 
-Two of the kit's rules are also measured by scripts of our own, on every layout that `make` builds, and the kit's antenna rules, which signoff's drc leaves out, are run by the kit's own runner. `make check` runs all three in KLayout's Python module on each `build/gds/CELL.gds`, writes `build/check/latchup.txt`, `build/check/wide_metal.txt` and `build/check/antenna.txt`, prints them, and fails on a violation or on any input it cannot read. `make test` runs it after the unit tests and before signoff, so a violation fails CI.
+Every MOS device's own guard ring and two of the kit's rules are checked by scripts of our own, on every layout that `make` builds, and the kit's antenna rules, which signoff's drc leaves out, are run by the kit's own runner. `make check` runs all four in KLayout's Python module on each `build/gds/CELL.gds`, writes `build/check/guard_ring.txt`, `build/check/latchup.txt`, `build/check/wide_metal.txt` and `build/check/antenna.txt`, prints them, and fails on a violation or on any input it cannot read. `make guard-ring` runs the guard-ring check alone. `make test` runs it after the unit tests and before signoff, so a violation fails CI.
 
 Both read the kit's own files for layer numbers and rule values and hard-code no layer. A missing or unreadable GDS, a GDS without the named cell, a layer that the kit's files do not name, or a layer with shapes but no area all stop the check with a message and a non-zero status.
+
+## Guard rings
+
+`checks/guard_ring.py GDS CELL ...` finds every MOS transistor of a cell and the innermost closed ring of tie diffusion around it. An nmos must sit in a ring of substrate ties (a p ring), and a pmos in a ring of well ties in its own NWell (an n ring). That ring must not hold a transistor of the other kind. The layer numbers come from the kit's layer properties file, as for the latch-up check, and the layers are the kit's own derivations in its KLayout DRC deck:
+
+| Layer | Kit name | Taken as |
+|---|---|---|
+| pwell | pwell | the cell's extent less PWell.block, NWell and the 1 nm rim of DigiSub |
+| nmos channel | ngate | GatPoly over Activ outside pSD and nSD.block, in pwell |
+| pmos channel | pgate | GatPoly over Activ in pSD, in NWell |
+| substrate tie | ptap | Activ in pSD, in pwell |
+| well tie | ntap | Activ outside pSD and nSD.block, in NWell |
+
+As in the latch-up check, a tie polygon counts only where it holds a whole Cont under Metal1. The ties are picked by the Conts inside them, not by KLayout's covering, which drops a tie when another Cont crosses its edge.
+
+A device is one piece of nmos or pmos diffusion with the channels on it, so a row of fingers with its dummies is one device. A message names a device by the centre of its channels in um. A ring is a hole in a merged tie polygon, so a ring with a gap of any width is no ring. Tie polygons never overlap, so the rings around a device are nested, and only the innermost one is judged. A device fails when:
+
+- no ring encloses it (the message says whether an uncontacted loop or an open tie lies around it),
+- its innermost ring is of the other kind,
+- it is a pmos whose n ring lies outside its own NWell,
+- its innermost ring also holds a device of the other kind anywhere in its hole, even one inside a ring of its own.
+
+An outer ring never stands in for the innermost one: an nmos in an n ring fails even inside a good p ring. Only the kit's low-voltage transistors are covered. A channel under ThickGateOx fails with a message saying so, as does GatPoly over Activ that is neither an nmos nor a pmos channel. A cell without transistors passes. Each cell gives a line with its counts, one line a fault, and a last line as the other checks do:
+
+```
+guard_ring vco_pair: devices 1 nmos 3 pmos, rings 1 p 1 n
+guard_ring no_ring: nmos at (5.00, 4.00) um has no enclosing ring
+FAIL guard_ring: no_ring
+```
+
+The check sees geometry only. It does not follow nets, so a ring on the wrong supply, or a floating one, passes as long as one Cont under Metal1 sits on it. The number of contacts, the ring's width and its distance to the device are not measured (the distance from N+ to a tie is the latch-up check's). A loop made partly of p ties and partly of n ties is no ring. Devices of one kind may share a ring. Isolated PWell, the kit's rf transistors and varactor kinds and thick-oxide transistors are not judged.
+
+`tests/guard_ring.tcl` runs the check on cases that `tests/make_guard_ring_cases.py` writes into `build/` from `tests/cases/guard_ring_cases.txt`. The clean cases are an nmos in a p ring, a pmos in an n ring in NWell, a ring without devices, an nmos and a pmos each in its own ring inside a common p ring, two nmos placed as a subcell, and a ring with a second Cont across its outer edge. The failing cases, each held to its exact message, are a device without a ring, rings with a 1 um and a 10 nm gap, a loop without Cont, an nmos in an n ring (alone and inside a p ring), a pmos in a p ring, a pmos in an n ring of another NWell, an nmos and a pmos in one p ring, the common-ring case with the nmos's own ring removed, a clean and a failing nmos in both orders at unequal distances, a thick-oxide nmos and GatPoly over n+ in NWell. A missing or garbled GDS, a missing cell, a layer file that lacks or garbles a layer, a missing layer file and an unset PDK_ROOT are refused.
+
+For vco_pair the devices and rings were also counted from the GDS with a separate KLayout script that lists each layer's shapes as boxes (not the check's code). The cell holds one n ring of four 0.5 um sides in its only NWell, with three pSD rows inside it crossed by 38 GatPoly each, and one p ring outside the NWell around one n+ row crossed by 28 GatPoly. Every Cont on both rings lies under Metal1. The check reports the same 1 nmos, 3 pmos, 1 p ring and 1 n ring.
+
+The fault missing_guard_ring (`tests/faults/missing_guard_ring.patch`) draws vco_pair's cross-coupled pair without its ring and leaves everything around it. signoff's [[fault]] entry rebuilds vco_pair and the vco and runs `make guard-ring`, which must print `guard_ring vco_pair: nmos at (0.00, 5.52) um has no enclosing ring`.
 
 ## Latch-up distance
 
@@ -61,5 +98,7 @@ The first run on our layouts found prim_varactor_array_3 with 16 markers (Ant.b_
 | prim_rf_pad | no N+ outside NWell | 0.280 um (M1.e) |
 | prim_rf_pad_2 | no N+ outside NWell | 0.080 um (M1.e) |
 | analog_pad | 2.150 um | 0.280 um (M1.e) |
+
+`make guard-ring` on the 27 layouts of this release passes every one. The vco holds 16 nmos and 8 pmos devices in 18 p rings and 8 n rings: the tank's eight varactor banks each in its own p ring (a ninth is the spiral's), the pair in its p ring and the tail mirror's three rows in one n ring, vco_bias's two nmos and three pmos each in its own ring (a third p ring holds the ladder), vco_buffer's two pair halves each in a p ring, the tail mirror's three rows in one p ring and M10 and M11 each in an n ring, and each analog pad's p and n diode rings, which hold no MOS device.
 
 The largest latch-up distance is 5.750 um in prim_xpair_n. The smallest wide-line margin is 0.000 um, on Metal2 in prim_xpair_p and prim_mirror_n, where the finger rows' 0.24 um track space meets the rule exactly. A space at the limit passes. The kit's own deck, run on every cell, finds no wide-line violation either.
