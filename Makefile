@@ -82,6 +82,7 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) $(SPIRAL_GDS) $(RESISTOR_GDS) $(PAD_GDS
 build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/vco.gds build/gds/prim_tank.gds: xschem/vco_sizes.tcl
 build/gds/vco.gds: build/gds/vco_pair.gds build/gds/vco_bias.gds build/gds/vco_buffer.gds build/gds/analog_pad.gds
 build/gds/vco_buffer.gds: layout/resistors_buffer.txt
+build/gds/tg_mux.gds: xschem/tg_mux_sizes.tcl
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 # a cell's netlist holds its subcells, so any schematic or symbol can change it
@@ -225,9 +226,9 @@ vco-extracted-crossings: schematic extract
 		tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted build/study/vco_xvco_crossings $$corner || exit 1; \
 	done | tee build/study/vco_xvco_crossings.txt
 
-# pictures with the names of the subcells: the vco, its tank and its pad for the notes
+# pictures with the names of the subcells: the vco, its tank, its pad and the mux for the notes
 # (doc/views, committed), every other sample cell in build/views
-VIEWS_DOC := vco prim_tank analog_pad
+VIEWS_DOC := vco prim_tank analog_pad tg_mux
 VIEWS := $(filter-out $(VIEWS_DOC),$(filter prim_%,$(CELLS)))
 
 views: $(VIEWS_DOC:%=build/gds/%.gds) $(VIEWS:%=build/gds/%.gds) layout/views.py

@@ -1,0 +1,48 @@
+# Runs signoff's mux bench (bench/mux.tcl) on the tg_mux schematic outside signoff, with a
+# header written the way signoff writes its own, at crossings of study/crossings.toml:
+# tclsh study/mux_crossing.tcl ?-corners PATH? FOLDER ?CORNER ...?    (default ss_cold)
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench corners.tcl]
+
+set specification [file join $root study crossings.toml]
+if {[lindex $argv 0] eq "-corners"} {
+    set specification [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {![llength $argv]} {
+    puts stderr "usage: tclsh study/mux_crossing.tcl ?-corners PATH? FOLDER ?CORNER ...?"
+    exit 2
+}
+set folder [file normalize [lindex $argv 0]]
+set netlist [file join $root build schematic tg_mux.spice]
+if {![file exists $netlist]} {
+    puts stderr "no $netlist (make build/schematic/tg_mux.spice)"
+    exit 1
+}
+
+set corners [corners::read $specification]
+set names [lrange $argv 1 end]
+if {![llength $names]} {set names ss_cold}
+foreach name $names {
+    if {![dict exists $corners $name]} {
+        puts stderr "$specification has no corner $name"
+        exit 1
+    }
+    dict with corners $name {}
+    set run [file join $folder $name]
+    file mkdir $run
+    set ::env(SIGNOFF_HEADER) [corners::header $name [dict get $corners $name] $run $root]
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_DIR) $run
+    set ::env(SIGNOFF_CORNER) $name
+    set ::env(SIGNOFF_VDD) $vdd
+    set ::env(PDK) ihp-sg13g2
+    puts "# $name: $process, $temp C, $vdd V"
+    if {[catch {exec tclsh [file join $root bench mux.tcl] 2>@1} output]} {
+        puts stderr $output
+        exit 1
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = } $line] || [regexp {^note:} $line]} {puts "$name.$line"}
+    }
+}

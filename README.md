@@ -8,16 +8,15 @@ The specification is `signoff/vco.limits.toml`. What is not met yet is listed in
 
 | Part | State |
 |---|---|
-| guard_ring, xpair, mirror primitives | drawn, four sample cells pass DRC, LVS and PEX |
+| guard_ring, xpair, mirror primitives | drawn, four sample cells pass DRC, LVS and PEX; our guard-ring check passes every layout (`doc/checks.md`) |
 | spiral (the kit's inductor3 PCell), its model and our extraction | two sample cells pass DRC, LVS and PEX |
 | VCO core and tank on the schematic (`xschem/vco_core.sch`) | band covered at the three corners in the core bench (`doc/vco_design.md`) |
-| vco on the schematic (`xschem/vco.sch`): vco_pair, vco_bias, prim_tank, vco_buffer and two analog_pad cells | signoff's vco bench meets band, core_current, pad_swing and startup on the schematic |
+| vco schematic (`xschem/vco.sch`): vco_pair, vco_bias, prim_tank, vco_buffer and two analog_pad cells | the source of the vco's LVS; the rows are judged on the extraction (next rows) |
 | varactor_array primitive and the tank cell (spiral, varactors, fixed capacitor) with our extraction | two array sample cells and prim_tank pass DRC, LVS and PEX |
 | rf_pad primitive and the analog_pad cell (pad, dantenna, dpantenna) | pass DRC and PEX; analog_pad passes LVS, the bare pads wait on a tool row; pad_capacitance met after extraction (`doc/analog_pad.md`) |
 | vco_pair (pair and tail mirror in three rows), vco_bias (enable, precharge capacitor and gate-bias ladder), vco_buffer (mirror-image buffer, 1:80 tail) | drawn; pass DRC, LVS and PEX (`doc/vco_layout.md`) |
-| vco top cell | drawn; passes DRC, LVS and PEX on our extraction in a configuration of its own; the rows are still judged on the schematic (`signoff/pending`) |
-| tg_mux cell | not built |
-| mux testbench | not built; every vco row stays pending until signoff judges the rows on the vco's extraction |
+| vco top cell | drawn; passes DRC, LVS and PEX on our extraction, on which signoff's vco bench meets band, core_current, pad_swing and startup at the three corners and in the mismatch samples (`doc/vco_design.md`); the three faults are caught |
+| tg_mux cell (two transmission gates and the select inverter) and its bench | passes DRC, LVS and PEX; mux_ron met on the extraction with wire resistance; the cold crossing misses (`doc/tg_mux.md`, `signoff/pending`) |
 
 ## Set-up and use
 
@@ -30,7 +29,7 @@ make models   # models/spiral.lib from layout/spirals.txt
 make bench    # the VCO core bench at typical, slow_hot and fast_cold (build/bench/vco_core)
 make vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share buffer-input   # studies outside make test
 make check    # the guard rings (also alone: make guard-ring), our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every layout (build/check)
-make views    # PNG pictures with the subcells' names: vco, prim_tank and analog_pad in doc/views, every other sample cell in build/views (after make)
+make views    # PNG pictures with the subcells' names: vco, prim_tank, analog_pad and tg_mux in doc/views, every other sample cell in build/views (after make)
 make test     # unit tests, make check, the varactor count on the extracted vco, the core bench, then signoff run signoff/vco.toml
 ```
 
