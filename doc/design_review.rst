@@ -41,7 +41,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - The mux misses 50 ohm at slow_hot with 160/480 um gates, a coarse sweep hides the peak, and the cold crossing is far off.
      - high
      - Gates of 200/600 um or more, input steps of 10 mV or less, a boosted gate or a listed miss at ss, -40 C, 1.08 V.
-     - Not built yet. The mux testbench at the three corners, then the crossing run.
+     - On the extracted mux, with the cold crossing listed. Gates of 200/600 um; ``bench/mux.tcl`` steps the input by 5 mV and meets 50 ohm after extraction with wire resistance, 38.76 ohm at worst (slow_hot, 0.545 V), 31.24 ohm on the schematic (``doc/tg_mux.md``). At ss, -40 C, 1.08 V the schematic reads 215.03 ohm (``study/mux_crossing.tcl``); no mend is built and ``signoff/pending`` lists the miss.
    * - 7
      - Start-up counted from the enable edge includes 32 ns of mirror turn-on, and a kick at the edge decays before the core has gain.
      - medium
