@@ -390,7 +390,7 @@ The figures of the three views at the present sizes, nominal runs. The schematic
 | | fast_cold | 1.321 | 1.309 | 1.296 (1.302) |
 | buffer_current_ma | fast_cold | 11.51 | 11.51 | 11.47 (12.03) |
 
-All four rows are met on the extracted vco at the three corners and in every sample: the smallest margins are 61.6 MHz on the band at fast_cold, 0.090 Vpp on the swing and 26.1 ns on start-up at slow_hot, and 0.330 mA on the current in fast_cold's sample 8. No gate passes the 1.32 V rating in any run. The extracted tank and the schematic still have the fixed capacitor of the extracted vco, so their bands sit 25 to 118 MHz higher. The buffer draws up to 12.03 mA (fast_cold, sample 4), just over the 12 mA its lines are drawn for (`signoff/pending`, plan:case:buffer_lines). The currents with en low read up to 0.62 uA on the extracted vco against some 3 nA on the schematic, still under our 1 uA target; where that comes from has not been examined.
+All four rows are met on the extracted vco at the three corners and in every sample: the smallest margins are 61.6 MHz on the band at fast_cold, 0.090 Vpp on the swing and 26.1 ns on start-up at slow_hot, and 0.330 mA on the current in fast_cold's sample 8. No gate passes the 1.32 V rating in any run. The extracted tank and the schematic still have the fixed capacitor of the extracted vco, so their bands sit 25 to 118 MHz higher. The buffer draws up to 12.03 mA (fast_cold, sample 4), just over the 12 mA its lines are drawn for (`signoff/pending`, plan:case:buffer_lines). The currents with en low read up to 0.62 uA on the extracted vco against some 3 nA on the schematic, and change sign between runs of the same netlist. They are the operating point's tolerance, not a leak: the same typical deck run by hand as an operating point, first with ngspice's defaults and then again with reltol 1e-6, abstol 1e-15 and vntol 1e-9, reads 477 nA and then 3.4 nA from vddc (a tight operating point alone did not converge). The bench does not run that second operating point yet (`signoff/pending`, plan:case:en_low_tolerance).
 
 At the crossings of `study/crossings.toml` on the extracted vco (`make vco-extracted-crossings`, which runs `tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted`; nominal runs, one crossing a run under `taskset`):
 
