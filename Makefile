@@ -27,7 +27,7 @@ SPIRAL_GDS := $(SPIRALS:%=build/spiral/%.gds)
 RESISTOR_GDS := $(RESISTORS:%=build/pcell/%.gds) $(BUFFER_RESISTORS:%=build/pcell/%.gds)
 PAD_GDS := $(PADS:%=build/pad/%.gds)
 
-.PHONY: all layout schematic extract models test unit check guard-ring extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share views buffer-input clean
+.PHONY: all layout schematic extract models test unit check guard-ring extracted-test bench signoff study vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share loss-budget noise-trnoise noise-mend views buffer-input clean
 .DELETE_ON_ERROR:
 
 all: layout schematic
@@ -234,6 +234,26 @@ VIEWS := $(filter-out $(VIEWS_DOC),$(filter prim_%,$(CELLS)))
 views: $(VIEWS_DOC:%=build/gds/%.gds) $(VIEWS:%=build/gds/%.gds) layout/views.py
 	$(PYTHON) layout/views.py doc/views $(foreach cell,$(VIEWS_DOC),build/gds/$(cell).gds $(cell))
 	$(PYTHON) layout/views.py build/views $(foreach cell,$(VIEWS),build/gds/$(cell).gds $(cell))
+
+# phase noise at typical from a trnoise transient beside the noise bench's figures, about 14 min
+noise-trnoise: schematic extract
+	@mkdir -p build/study
+	tclsh study/noise_trnoise.tcl build/study/noise_trnoise 3 | tee build/study/noise_trnoise.txt
+
+# the noise bench with the gate-bias resistors twice as long, the loss budget's mend
+noise-mend: schematic extract
+	@mkdir -p build/study
+	for corner in typical slow_hot fast_cold; do \
+		tclsh study/noise_mend.tcl build/study/noise_mend $$corner 2 || exit 1; \
+	done | tee build/study/noise_mend.txt
+
+# the tank's loss budget at f0 on the extracted vco, at the band-centre tunes that the noise
+# bench finds
+loss-budget: schematic extract
+	@mkdir -p build/study
+	for run in "typical 0.3278" "slow_hot 0.3734" "fast_cold 0.3406"; do \
+		set -- $$run; tclsh study/loss_budget.tcl build/study/loss_budget/$$1 $$1 $$2 || exit 1; \
+	done | tee build/study/loss_budget.txt
 
 # the capacitance that the layout adds on the tank nodes
 tank-share: extract

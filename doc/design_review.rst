@@ -76,12 +76,12 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - The noise of the varactor bias resistors modulates the frequency through the gate bias, about -116 dBc/Hz at 1 MHz with 10 kohm, and a phase-noise figure built only from the tank's noise current near f0 misses it.
      - medium
      - Rule for the tank: the study chooses the bank and bias resistor with this noise included, and the noise testbench adds the resistors' noise times the simulated gate-bias sensitivity to the printed phase noise.
-     - Partly. ``bench/segment_gains.tcl`` measures each segment's gain at typical and sums every bias and ladder resistor's noise by hand: -122.4 dBc/Hz at 1 MHz from the bias network alone at tune 0.3 V. The noise bench that must add it is not built yet, pending as plan:case:varactor_bias_noise.
+     - On the extracted vco. ``bench/noise.tcl`` steps each segment's tap on the extraction, sums every gate-bias and ladder resistor's noise through the gains and the bias network's low-pass, and adds it to the printed phase noise as the Kvco Vm term of the paper's equation (2): -128.09 dBc/Hz at typical (-122.07 in the usual narrowband form, against segment_gains' -122.4 on the core schematic), with ``tests/noise.tcl`` and a hand check in ``doc/vco_design.md`` (section Phase noise).
    * - 14
      - Swing, start-up and phase noise are simulated with lossless varactors, so a varactor Q of 20 would drop the amplitude by about 10 % unseen, worst at mid-tune.
      - medium
      - Rule for the tank: the calculated channel and gate resistance is placed in series with each varactor in the netlists that the vco and noise testbenches run, and a mid-tune run is added.
-     - Partly. ``bench/varactor.tcl`` places the calculated resistance in series with every varactor in each netlist that ``make bench`` runs, checked against the model's linear-region current by ``study/varactor_rs.sp``. The mid-tune run loses 1.3 % of amplitude to it. The vco and noise benches are not built yet, pending as plan:case:varactor_q.
+     - On the extracted vco. ``bench/varactor.tcl`` places the calculated resistance in series with every varactor in each netlist that ``make bench``, the vco bench and the noise bench run, checked against the model's linear-region current by ``study/varactor_rs.sp``. The mid-tune run loses 1.3 % of amplitude to it, and the loss budget gives it 2 to 5 % of the tank's conductance at the band centre (``make loss-budget``, ``doc/vco_design.md``).
    * - 15
      - Varactor gates biased from vddc can see about 1.7 V peak across 1.2 V oxide at fast_cold and tune 0 V, which no row or testbench watches.
      - medium
@@ -101,7 +101,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - The bias resistors' noise through the segments' gains gave about -114 dBc/Hz, while a bench that takes noise only at the tank would print about -127 dBc/Hz.
      - medium
      - The noise bench adds every bias and ladder resistor's noise, weighted by its segment's simulated gain, and checks the sum against a hand calculation.
-     - Partly. ``bench/segment_gains.tcl`` gives the per-segment gains and the sum, -122.4 dBc/Hz at tune 0.3 V, with the ladder's resistors taken through their transfer to every tap. Its tests hold hand calculations, and ``doc/vco_design.md`` repeats two terms by hand. The noise bench is not built yet.
+     - On the extracted vco. ``bench/segment_gains.tcl`` gives the per-segment gains and the sum on the core schematic, -122.4 dBc/Hz at tune 0.3 V. ``bench/noise.tcl`` does the same on the extraction at every corner and adds it: in the usual form -122.07, -117.59 and -125.34 dBc/Hz at typical, slow_hot and fast_cold, below the tank's term at every corner. Its tests hold hand calculations, and ``doc/vco_design.md`` repeats the printed sum by hand.
    * - 19
      - A 98 kohm ladder drew 12.2 uA with en low, and the gates settled too slowly for the bench's window.
      - medium

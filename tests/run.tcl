@@ -434,6 +434,8 @@ source [file join $root tests cuts.tcl]
 source [file join $root tests buffer_input.tcl]
 source [file join $root tests vco_runs.tcl]
 source [file join $root tests tank_share.tcl]
+source [file join $root tests noise.tcl]
+source [file join $root tests loss_budget.tcl]
 
 foreach line $listed_misses {
     puts "listed miss: $line"

@@ -27,7 +27,7 @@ make          # every layout (build/gds) and schematic netlist (build/schematic)
 make extract  # our own extracted netlist of each cell with a spiral or a tank, and of the vco's subcells (build/extracted)
 make models   # models/spiral.lib from layout/spirals.txt
 make bench    # the VCO core bench at typical, slow_hot and fast_cold (build/bench/vco_core)
-make vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share buffer-input   # studies outside make test
+make vco-study vco-crossings tank-ac vco-extracted-tank vco-extracted-cells vco-extracted-crossings tank-share loss-budget noise-trnoise noise-mend buffer-input   # studies outside make test
 make check    # the guard rings (also alone: make guard-ring), our own latch-up distance and wide-line spacing, and the kit's antenna rules, on every layout (build/check)
 make views    # PNG pictures with the subcells' names: vco, prim_tank, analog_pad and tg_mux in doc/views, every other sample cell in build/views (after make)
 make test     # unit tests, make check, the varactor count on the extracted vco, the core bench, then signoff run signoff/vco.toml

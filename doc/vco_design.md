@@ -134,7 +134,7 @@ The mid-tune run (tune 0.6 V) with and without the resistors: typical 0.613 V ag
 
 At tune 0.3 V the largest terms are the ladder's top resistor (-128.1 dBc/Hz), its bottom resistor (-129.7) and the small segments' bias resistors (-133.6 to -134.3 each). By hand for the top resistor, 463 ohm, which moves the taps by 0.280, 0.445, 0.594 and 0.713 of its noise: the gains sum to 201 MHz/V, so S_f = (201e6)^2 x 4kT x 463 ohm = 0.309 Hz^2/Hz and L = 10 log10(0.309 / (2 x 1e12)) = -128.1 dBc/Hz, as printed. For one small-segment resistor, 2476 ohm at K2 / 2 = 46.3 MHz/V, 0.088 Hz^2/Hz gives -133.6 dBc/Hz, as printed.
 
-The bias network alone therefore gives about -122 dBc/Hz at 1 MHz, 3 dB short of the stretch row's -125 dBc/Hz before the tank's own noise is added. Lower ladder and bias resistances would cut it but cost supply current, which is already at 3.64 mA of 4 mA at fast_cold, and tank Q. The noise bench will add these sources to its printed figure, and the stretch row stays unmet where the sum misses it.
+The bias network alone therefore gives about -122 dBc/Hz at 1 MHz, 3 dB short of the stretch row's -125 dBc/Hz before the tank's own noise is added. Lower ladder and bias resistances would cut it but cost supply current, which is already at 3.64 mA of 4 mA at fast_cold, and tank Q. The noise bench adds these sources to its printed figure on the extracted vco (section Phase noise), and the stretch row stays unmet.
 
 ### Oxide
 
@@ -445,6 +445,138 @@ From signoff's figures in the clean CI run:
 The spiral and the varactor array take most of the vco. `make views` draws the picture below with KLayout (`layout/views.py`), with the subcells named.
 
 ![The vco top cell](views/vco.png)
+
+## Phase noise
+
+signoff runs `tclsh bench/noise.tcl` as the command of [[bench]] noise, on our flat extraction of the vco, once at each corner. The bench finds the devices it needs by their nets, as the vco bench does, and every netlist it runs carries the varactors' series resistance (`bench/varactor.tcl`). It evaluates equation (2) of "A 1.8 GHz SiGe HBT VCO using 0.5 um BiCMOS Process",
+
+    L(fm) = 10 log10{ (f0 / (2 Q fm))^2 [F k T / (2 P) (1 + fc / fm)] + 1/2 (Kvco Vm / (2 fm))^2 }
+
+at fm = 1 MHz with tune at the band centre, and the stretch row phase_noise judges pn_1mhz_dbc against -125 dBc/Hz.
+
+### Method
+
+Every transient starts from the operating point with en and the reference current already on, kicks the tank with 100 uA for 0.1 ns and runs 45 ns. Its figures come from the last 10 ns, and a run whose gate bias has not settled within 5 mV before that window gives none. Starting with en on saves the 45 ns that the ladder needs after the en edge, so each run is 45 ns long against the vco bench's 75 ns.
+
+- Band centre. A secant search on tune starts at 0.35 V and stops within 2 MHz of 1850 MHz. It took two transients at typical and fast_cold and three at slow_hot. kvco_hz_per_v is the slope from the centre run to the nearest other run of the search.
+- Amplitude and power. The centre run gives the differential tank amplitude V (half of peak to peak) and the core's DC power, vdd times the mean vddc current with the reference and the ladder included. The tank power is P = V^2 / (2 Rp).
+- Tank. An AC run drives the tank nodes with a differential current at the centre tune. The pair's cross-coupling is broken there. Each gate of the pair follows its tank node through 1 H and is grounded through 1 F, so the operating point stays the oscillator's and the pair drives the tank as a transconductor without feedback. A copy of each pair device keeps its gate on the tank and its drain on a DC copy of the other tank node, so the tank still carries the pair's gate capacitance and its doubled gate-drain capacitance, while the copy's current goes into the copy's source. f0 is where Im Z changes sign and Rp = Re Z(f0). Q is taken from the slope of the phase at f0, Q = (f0 / 2) |d(phase)/df|, because Leeson's (f0 / (2 Q fm))^2 is that slope. The -3 dB width (q_3db) agrees within 0.3 %.
+- Noise factor. A .noise run of the same circuit gives the differential noise voltage density S_v at f0. The noise current at the tank nodes is S_v / Rp^2 (noise_density_a2_per_hz), and F = S_v / (4 k T Rp) against the tank's own 4 k T / Rp. Every source of the extraction counts: the pair, the spiral's series loss, the bias resistors, the varactors' series resistance, the buffer's input and the pads' load. The bench writes each source's share at f0 to `contributors.txt` in the run's folder. At typical the pair gives 66 % (its channel 49 %, its induced gate noise 15 %), the spiral 21 % and the eight bias resistors 10 %.
+- Flicker corner. A second .noise run from 1 kHz to 1 GHz gives each pair device's flicker share and the rest of its total. Both reach the tank by one path, so their ratio is the device's own, and they meet at pair_flicker_corner_hz. fc is where the pair's flicker current meets the whole white current at the tank, that is the pair's corner times the pair's share of the white noise at f0 (flicker_corner_hz).
+- Bias network. As `bench/segment_gains.tcl` does on the core schematic, the bench moves each segment's tap by 20 mV through a source in series with its two bias resistors (found by the nets gpN, gnN and tapN) and reads the frequency against the centre run. It steps up only, which halves those runs against segment_gains' plus and minus. The ladder is found from tap0 up to the switch on vddc by its nets, and its resistances, the switch's conductance and the gate capacitances come from the AC run's operating point. Every bias and ladder resistor's noise is summed through its segments' gains as segment_gains sums it, with each path's low-pass: (Rb + Rtap) Cg for a bias resistor, and the tap's two branches for a ladder resistor, whose taps add as phasors. The low-pass takes 0.003 to 0.009 dB at 1 MHz. The sum S_f (frequency_noise_hz2) gives Vm = sqrt(S_f) / Kvco, which is the paper's "total amplitude of all low frequency noise sources in V/sqrt(Hz)". The bench prints each source in segment_gains' form, S_f / (2 fm^2) (rl4_dbc and so on).
+- Figures of merit. fom_dbc = L - 20 log10(f0 / fm) + 10 log10(P_dc / 1 mW) with the row's L and the core's DC power, and fom_paper_dbc is the same from the paper's -110 dBc/Hz at 100 kHz from 1.8 GHz with 16 mA at 3 V.
+
+In equation (2) f0 is the centre run's frequency. The AC run's f0 lies 0.2 MHz above it at typical, 7.7 MHz at slow_hot and 20.3 MHz at fast_cold. We did not examine that difference further.
+
+### Equation (2) and Leeson's form
+
+Equation (2) as printed gives each of its terms 6.02 dB less than the usual forms. Its tank term has F k T / (2 P) where Leeson's form has 2 F k T / P, and its bias term is 1/2 (Kvco Vm / (2 fm))^2 where narrowband FM with Vm in V/sqrt(Hz) gives S_f / (2 fm^2) = 1/2 (Kvco Vm / fm)^2, the form of segment_gains. The bench prints pn_1mhz_dbc and its two terms from equation (2), as the specification asks, and pn_classic_1mhz_dbc with its terms from the usual forms beside them. The trnoise runs below agree with the usual form within 0.4 dB and lie 5.6 to 6.4 dB above equation (2).
+
+### Figures
+
+`signoff sim` on a configuration that holds only the vco's extraction and [[bench]] noise (nominal runs, under `taskset -c 6,7`):
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| tune_v, freq_mhz (centre run) | 0.3278, 1850.48 | 0.3734, 1849.96 | 0.3406, 1851.03 |
+| kvco_hz_per_v | 4.283e8 | 5.339e8 | 3.398e8 |
+| k0 to k3 (MHz/V) | -21.85, -79.45, -96.09, -161.28 | 4.16, -29.83, -113.82, -315.93 | -85.09, -84.39, -76.98, -59.54 |
+| f0_mhz (AC) | 1850.67 | 1857.67 | 1871.36 |
+| rp_ohm | 259.49 | 216.28 | 294.96 |
+| q (q_3db) | 5.367 (5.379) | 4.369 (4.379) | 6.081 (6.094) |
+| tank_amplitude_v | 0.6049 | 0.3841 | 0.7145 |
+| power_w | 7.05e-4 | 3.411e-4 | 8.654e-4 |
+| core_power_mw | 3.838 | 3.006 | 4.802 |
+| noise_density_a2_per_hz | 1.68e-22 | 2.177e-22 | 1.355e-22 |
+| noise_factor | 2.630 | 2.141 | 3.104 |
+| pair_noise_share | 0.657 | 0.559 | 0.718 |
+| pair_flicker_corner_hz | 8.62e6 | 7.72e6 | 9.31e6 |
+| flicker_corner_hz | 5.66e6 | 4.31e6 | 6.69e6 |
+| frequency_noise_hz2 | 1.242 | 3.481 | 0.5845 |
+| Largest bias source, S_f / (2 fm^2) (dBc/Hz) | rl4, -127.6 | rl4, -123.1 | rl0, -131.2 |
+| vm (V/sqrt(Hz)) | 2.602e-9 | 3.495e-9 | 2.25e-9 |
+| pn_tank_1mhz_dbc | -118.15 | -113.86 | -119.88 |
+| pn_tank_white_1mhz_dbc (fc = 0) | -126.39 | -121.12 | -128.74 |
+| pn_bias_1mhz_dbc | -128.09 | -123.61 | -131.36 |
+| pn_1mhz_dbc (row: at most -125) | -117.73 | -113.43 | -119.58 |
+| pn_classic_1mhz_dbc (tank, bias) | -111.71 (-112.13, -122.07) | -107.40 (-107.84, -117.59) | -113.56 (-113.86, -125.34) |
+| fom_dbc | -177.24 | -173.99 | -178.12 |
+| fom_paper_dbc | -178.29 | -178.29 | -178.29 |
+
+The stretch row is missed at every corner, by 11.6 dB at slow_hot, where the swing is smallest and the top segment's gain largest. Without the flicker term equation (2) would give -124.15, -119.18 and -126.85 dBc/Hz, so the row would still be missed at typical and slow_hot. The tank term is the larger at every corner. The bias network's sum in the usual form, -122.07 dBc/Hz at typical and tune 0.328 V, agrees with segment_gains' -122.4 dBc/Hz on the core schematic at tune 0.3 V. The flicker factor (1 + fc / fm) adds 7.3 to 8.9 dB to the tank term.
+
+### Hand check
+
+From the printed typical figures, f0 = 1850.48 MHz, q = 5.367, power_w = 7.05e-4, noise_factor = 2.6301, flicker_corner_hz = 5.663e6 and T = 300.15 K:
+
+- (f0 / (2 Q fm))^2 = (1850.48 / 10.734)^2 = 29720, or 44.73 dB.
+- F k T / (2 P) = 2.6301 x 1.3806e-23 x 300.15 / 1.41e-3 = 7.730e-18, or -171.12 dB.
+- 1 + fc / fm = 6.663, or 8.24 dB.
+- The tank term is 44.73 - 171.12 + 8.24 = -118.15 dBc/Hz, as printed.
+- With kvco_hz_per_v = 4.283e8 and vm = 2.602e-9, 1/2 (Kvco Vm / (2 fm))^2 = 1/2 (5.572e-7)^2 = 1.552e-13, or -128.09 dBc/Hz, as printed.
+- Their sum, 1.531e-12 + 1.552e-13 = 1.686e-12, is -117.73 dBc/Hz, as printed.
+
+`tests/noise.tcl` holds four more cases of equation (2) worked out apart from the bench, one 0.155 dB past the row's -125 dBc/Hz and one 0.097 dB inside it.
+
+### Transient noise
+
+`study/noise_trnoise.tcl` (outside CI) simulates the same quantity a second way at typical. It runs the bench's search and tank runs, then puts a trnoise current source across the tank sized to the bench's noise current (1.68e-22 A^2/Hz, 2.049 uA rms at a sample every 20 ps), and runs 3 us of the extracted vco at the centre tune. A second 3 us run has the source at zero. From 100 ns on, each cycle's frequency from the rising zero crossings of the differential tank voltage (5364 cycles) goes through Welch's method (segments of 1024 cycles, halves overlapping, Hann window, 1.8 MHz bins). White frequency noise S_f averaged over 2 to 20 MHz gives L(1 MHz) = S_f / (2 fm^2). The first bin is left out, because the run without noise holds a settling residual there (0.92 Hz^2/Hz).
+
+`taskset -c 6,7 tclsh study/noise_trnoise.tcl FOLDER 3`, three times, because ngspice's trnoise does not repeat its draws from one run to the next:
+
+| Run | S_f, 2 to 20 MHz (Hz^2/Hz) | L(1 MHz) (dBc/Hz) |
+|---|---|---|
+| trnoise, first run | 1.716 | -120.66 |
+| trnoise, second run | 1.99 | -120.02 |
+| trnoise, third run | 1.682 | -120.75 |
+| trnoise, mean of the three | 1.796 | -120.47 |
+| source at zero (the simulator's own floor) | 0.0079 | -144.03 |
+| bench, Leeson's 2 F k T / P, fc = 0 | | -120.37 |
+| bench, equation (2), fc = 0 (pn_tank_white_1mhz_dbc) | | -126.39 |
+
+The first run printed only the bands 2 to 8 MHz (1.402) and 8 to 20 MHz (1.85), and its figure above is their mean weighted by bins. The bins of a run scatter by some 30 % about its mean, and the second run reads low below 8 MHz while the third reads high there, so the frequency noise is white from 3.6 to 19.9 MHz as far as three runs show, as it should be for white noise in the tank. The transient agrees with Leeson's 2 F k T / P and not with equation (2)'s F k T / (2 P). This checks the white tank term (F, Q, Rp, P and their sizing) and not the flicker corner or the bias network, because the source is white and the gates' resistors make no noise in a transient. The two 3 us transients of a study, side by side on one core each, took 671 to 785 s, and a whole study 709 to 826 s.
+
+### Loss budget of the tank
+
+`make loss-budget` (`tclsh study/loss_budget.tcl FOLDER CORNER TUNE` at each corner's band-centre tune from the noise bench) takes the noise bench's AC run of the tank, with the pair's loop broken, and repeats it with one group of elements made lossless at a time: the spiral without its series and substrate resistance, the varactors without the series resistance that the benches add, the eight gate-bias resistors replaced by 1 H chokes (which keep the gates' DC bias and take no conductance at f0), every cap_cmim without its 55 mohm, and the buffer's two gate-bias resistors replaced by chokes. A group's share is the conductance 1 / Rp that it takes away. Its whole run gives the noise bench's Rp and Q to the last digit.
+
+| Share of the tank's conductance at f0 | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Tune, f0 | 0.3278 V, 1850.66 MHz | 0.3734 V, 1857.69 MHz | 0.3406 V, 1871.35 MHz |
+| Rp, Q | 259.49 ohm, 5.367 | 216.28 ohm, 4.369 | 294.96 ohm, 6.082 |
+| Spiral | 0.543 | 0.635 | 0.466 |
+| Gate-bias resistors through the coupling capacitors | 0.259 | 0.220 | 0.297 |
+| Varactors' series resistance | 0.035 | 0.018 | 0.046 |
+| Buffer's gate-bias resistors | 0.011 | 0.008 | 0.013 |
+| MIM capacitors | 0.002 | 0.002 | 0.002 |
+| Sum of the groups | 0.849 | 0.883 | 0.824 |
+| Rest (the pair's output conductance, the tail, the buffer's input, the pads, the substrate under the wiring) | 0.151 | 0.117 | 0.176 |
+
+The shares are taken one at a time, so their sum is a check and not an identity; the rest is what no group holds. Besides the spiral, only the gate-bias resistors take more than a tenth, 22 to 30 % of the conductance. Made lossless, they would raise Q from 5.37 to 7.25 and Rp by 35 % at typical (4.37 to 5.60 and 28 % at slow_hot); with the tail's current fixed the swing would grow about as Rp, which we did not simulate. They were shortened to 1.5 and 4.6 um (902 and 2476 ohm) so that the gates settle soon after the en edge (section What we tried, attempt 5). Longer resistors load the tank less, since each reaches it through a coupling capacitor of about 0.8 or 2.4 pF, but make more noise at the gates and settle more slowly, so we ran the cheapest mend once, every gate-bias resistor twice as long (the loss-budget study's second AC and transient runs, and `make noise-mend`, which runs the noise bench with them):
+
+| Bias resistors twice as long | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Rp, Q (AC) | 295.11 ohm, 6.107 | 241.31 ohm, 4.877 | 341.51 ohm, 7.046 |
+| Tank amplitude, design to mend (transient, V) | 0.605 to 0.674 | 0.384 to 0.462 | 0.715 to 0.776 |
+| Gates settled from the start of a run with en on (ns) | 29.7 to 34.3 | 28.7 to 33.7 | 25.7 to 29.6 |
+| pn_tank_1mhz_dbc, design to mend | -118.15 to -119.13 | -113.86 to -115.50 | -119.88 to -120.63 |
+| pn_bias_1mhz_dbc, design to mend | -128.09 to -126.75 | -123.61 to -122.64 | -131.36 to -130.23 |
+| pn_1mhz_dbc, design to mend | -117.73 to -118.44 | -113.43 to -114.73 | -119.58 to -120.18 |
+
+Doubling the resistors gains 0.6 to 1.3 dB of phase noise and 10 to 20 % of swing, and costs about 5 ns of gate settling and 1 dB on the bias network's term. It does not bring the stretch row within reach (11.7 dB short at slow_hot), and we have not adopted it: the vco's rows, the gate oxide figures and the settling within the vco bench's window would all have to be run again with it. The tank's loss is mostly the spiral's, whose Q is the corner's ind_q, so a better stretch figure needs a higher-Q spiral or more tank swing (more core current, against the 4 mA row) more than a change of the bias network.
+
+### What is estimated or left out
+
+- The flicker corner is Leeson's reading, the pair's own corner weighted by its share of the white noise. A cross-coupled pair with a symmetric waveform turns much less of its flicker noise into phase noise, so the true 1/f^3 corner lies lower and pn_1mhz_dbc is pessimistic by up to the 7.3 to 8.9 dB of the flicker factor. No simulation here gives the true corner. The tail's flicker noise reaches the tank only in common mode, which the linear runs do not turn into phase, so it is left out.
+- F is taken at the oscillator's DC operating point, with the pair at its balanced gm. Over a cycle the pair switches and gives less noise than at balance, so F, which the pair dominates, is likely high.
+- Vm is the bias network only. The tune line's own noise is not in it, because the tune voltage comes from off chip.
+- The varactors' series resistance is the typical value at every corner, as in the other benches.
+- The segment gains step one way only (20 mV up), and Kvco is a secant over 22 mV at typical, 3.8 mV at slow_hot and 9.4 mV at fast_cold, which enters only the printed kvco_hz_per_v and vm, not their product.
+- Every node carries 1e12 ohm to ground (.option rshunt), because a node that only capacitors reach left ngspice's operating point with en high to its slow transient op (5 min 45 s against 0.5 s).
+
+### Time
+
+The bench at one corner, at typical with the environment that signoff sets (a scratch runner, under `taskset -c 6,7`), took 52.7 s and 46.8 s in two runs. Each 45 ns transient takes about 5.7 s, and the AC and .noise runs about 0.4 s each. Typical and fast_cold need six transients (two for the search and four for the segment gains), slow_hot seven. The three corners in one `signoff sim` took 1 min 46 s, with signoff running corners side by side on the two cores (2 min 36 s of user time).
 
 ## The tank cell after extraction
 
