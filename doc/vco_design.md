@@ -552,7 +552,7 @@ The first run printed only the bands 2 to 8 MHz (1.402) and 8 to 20 MHz (1.85), 
 | Sum of the groups | 0.849 | 0.883 | 0.824 |
 | Rest (the pair's output conductance, the tail, the buffer's input, the pads, the substrate under the wiring) | 0.151 | 0.117 | 0.176 |
 
-The shares are taken one at a time, so their sum is a check and not an identity; the rest is what no group holds. Besides the spiral, only the gate-bias resistors take more than a tenth, 22 to 30 % of the conductance. Made lossless, they would raise Q from 5.37 to 7.25 and Rp by 35 % at typical (4.37 to 5.60 and 28 % at slow_hot); with the tail's current fixed the swing would grow about as Rp, which we did not simulate. They were shortened to 1.5 and 4.6 um (902 and 2476 ohm) so that the gates settle soon after the en edge (section What we tried, attempt 5). Longer resistors load the tank less, since each reaches it through a coupling capacitor of about 0.8 or 2.4 pF, but make more noise at the gates and settle more slowly, so we ran the cheapest mend once, every gate-bias resistor twice as long (the loss-budget study's second AC and transient runs, and `make noise-mend`, which runs the noise bench with them):
+The shares are taken one at a time, so their sum is a check and not an identity; the rest is what no group holds. By hand, the spiral's series resistance alone at typical is 2 x 2 pi x 1.85 GHz x 2.033 nH / 10 = 4.726 ohm, which at f0 = 1850.66 MHz (omega L = 47.28 ohm for 4.066 nH) is 47.28^2 / 4.726 = 473.0 ohm across the tank, 2.114 mS, or 0.549 of the tank's 3.854 mS, against the study's 0.543 for the series and substrate loss together. Besides the spiral, only the gate-bias resistors take more than a tenth, 22 to 30 % of the conductance. Made lossless, they would raise Q from 5.37 to 7.25 and Rp by 35 % at typical (4.37 to 5.60 and 28 % at slow_hot); with the tail's current fixed the swing would grow about as Rp, which we did not simulate. They were shortened to 1.5 and 4.6 um (902 and 2476 ohm) so that the gates settle soon after the en edge (section What we tried, attempt 5). Longer resistors load the tank less, since each reaches it through a coupling capacitor of about 0.8 or 2.4 pF, but make more noise at the gates and settle more slowly, so we ran the cheapest mend once, every gate-bias resistor twice as long (the loss-budget study's second AC and transient runs, and `make noise-mend`, which runs the noise bench with them):
 
 | Bias resistors twice as long | typical | slow_hot | fast_cold |
 |---|---|---|---|
