@@ -131,4 +131,4 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - The CI line leaves out its costliest runs: the noise bench's long transient, the extracted vco's transients and a layout fault that rebuilds and re-extracts the vco.
      - medium
      - Each is timed under ``taskset -c 0,1`` before it enters CI; the noise transient runs outside CI.
-     - Partly. One 75 ns transient of the extracted vco took 11.0 s and 12.5 s (typical, tune 0.6 V, ``ngspice -b`` under ``taskset -c 0,1``), and the half_buffer_tail fault, which rebuilds and re-extracts the vco, 98 s and 109 s whole in two runs. From them the vco bench's 81 transients come to some 8 min on two cores and the two faults to about 2 min; in the clean CI run the spec check took 484 s, the faults 110 s and the whole run 16 min 13 s (``doc/vco_design.md``, section Time). The noise bench is not built, so it is not timed.
+     - On the extracted vco. One 75 ns transient of the extracted vco took 11.0 s and 12.5 s (typical, tune 0.6 V, ``ngspice -b`` under ``taskset -c 0,1``), and the half_buffer_tail fault, which rebuilds and re-extracts the vco, 98 s and 109 s whole in two runs. From them the vco bench's 81 transients come to some 8 min on two cores and the two faults to about 2 min; in the clean CI run the spec check took 484 s, the faults 110 s and the whole run 16 min 13 s (``doc/vco_design.md``, section Time). The noise bench's CI part took 60.8 s and 52.5 s at one corner under ``taskset -c 0,1``, and its trnoise transient, which runs outside CI, 671 to 785 s; with the noise bench the clean CI run took 19 min 23 s.
