@@ -576,7 +576,7 @@ Doubling the resistors gains 0.6 to 1.3 dB of phase noise and 10 to 20 % of swin
 
 ### Time
 
-The bench at one corner, at typical with the environment that signoff sets (a scratch runner that sets it as `study/noise_mend.tcl` does, without the change), took 52.7 s and 46.8 s in two runs under `taskset -c 6,7` and 60.8 s and 52.5 s in two runs under `taskset -c 0,1` before it entered CI. The clean CI run with it, on a clean clone with an empty HOME under `taskset -c 0,1`, took 19 min 23 s, of which the spec check took 630 s and the faults 118 s. Each 45 ns transient takes about 5.7 s, and the AC and .noise runs about 0.4 s each. Typical and fast_cold need six transients (two for the search and four for the segment gains), slow_hot seven. The three corners in one `signoff sim` took 1 min 46 s, with signoff running corners side by side on the two cores (2 min 36 s of user time).
+The bench at one corner, at typical with the environment that signoff sets (a scratch runner that sets it as `study/noise_mend.tcl` does, without the change), took 52.7 s and 46.8 s in two runs under `taskset -c 6,7` before it entered CI, and 60.8 s and 52.5 s in two runs under `taskset -c 0,1` after the first clean CI run with it. The clean CI run with it, on a clean clone with an empty HOME under `taskset -c 0,1`, took 19 min 23 s, of which the spec check took 630 s and the faults 118 s. Each 45 ns transient takes about 5.7 s, and the AC and .noise runs about 0.4 s each. Typical and fast_cold need six transients (two for the search and four for the segment gains), slow_hot seven. The three corners in one `signoff sim` took 1 min 46 s, with signoff running corners side by side on the two cores (2 min 36 s of user time).
 
 ## The tank cell after extraction
 
