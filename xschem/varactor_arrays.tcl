@@ -34,11 +34,8 @@ set samples {
         spiral {w 7e-6 s 2.1e-6 d 125e-6 nr_r 4}
     }
 }
-# the tank's fixed capacitor is the vco's (xschem/vco_sizes.tcl; vco_core.tcl sets its own)
-set sizes [interp create]
-$sizes eval [list source [file join [file dirname [file normalize [info script]]] vco_sizes.tcl]]
-dict set samples prim_tank fixed [$sizes eval {set fixed}]
-interp delete $sizes
+# the tank's fixed capacitor is the vco's (xschem/vco_sizes.tcl)
+dict set samples prim_tank fixed $fixed
 
 lassign $argv name path
 set sample [dict get $samples $name]

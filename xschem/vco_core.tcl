@@ -1,8 +1,6 @@
 # Writes xschem/vco_core.sch from the sizes in vco_sizes.tcl: tclsh xschem/vco_core.tcl xschem/vco_core.sch
 
 source [file join [file dirname [file normalize [info script]]] vco_sizes.tcl]
-set fixed $core_fixed
-set inverter $core_inverter
 
 # LAYOUT OF THE DRAWING
 set lines {}
@@ -74,7 +72,7 @@ proc core {mirror} {
     pin 360 0 ct
     pin 400 30 tankn 1
     pin 430 30 vss 1
-    mim C1 600 0 tankp tankn $::fixed
+    mim C1 600 0 tankp tankn $::core_fixed
 
     # VARACTOR BANKS
     set x 800
@@ -102,8 +100,8 @@ proc core {mirror} {
         incr x 150
     }
     mos pmos M5 [expr {$x + 100}] 700 top enb vddc vddc $::switch
-    mos pmos M6 [expr {$x + 300}] 650 enb en vddc vddc [dict get $::inverter p]
-    mos nmos M7 [expr {$x + 300}] 750 enb en vss vss [dict get $::inverter n]
+    mos pmos M6 [expr {$x + 300}] 650 enb en vddc vddc [dict get $::core_inverter p]
+    mos nmos M7 [expr {$x + 300}] 750 enb en vss vss [dict get $::core_inverter n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
