@@ -206,7 +206,6 @@ vco-study: build/schematic/vco_core.spice
 	done | tee build/study/crossings.txt
 	tclsh bench/segment_gains.tcl typical build/bench/segment_gains 0.3 0.0 0.6 | tee build/study/segment_gains.txt
 
-# signoff's vco bench on the schematic at the crossings, outside CI
 # the load of vco_buffer on each tank node, on its schematic and on signoff's extraction
 buffer-input: schematic
 	@test -s build/signoff/vco/netlists/vco_buffer.spice || { echo "buffer-input: no extracted vco_buffer (make signoff)"; exit 1; }
@@ -260,6 +259,7 @@ tank-share: extract
 	@mkdir -p build/study
 	tclsh study/tank_share.tcl build/extracted/vco.spice | tee build/study/tank_share.txt
 
+# signoff's vco bench on the schematic at the crossings, outside CI
 vco-crossings: schematic
 	@mkdir -p build/study
 	tclsh study/vco_runs.tcl -corners study/crossings.toml build/bench/vco_crossings | tee build/study/vco_crossings.txt
