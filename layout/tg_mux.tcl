@@ -24,12 +24,10 @@ proc tg_mux::field {layer x0 y0 x1 y1} {
     list $layer [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
 }
 
-# schematic sizes {w total l ng} to the primitive's {w per finger, l, fingers}
+# the schematic's size as the device primitive's parameters
 proc tg_mux::params {type size} {
-    set w [string trimright [dict get $size w] u]
-    set l [string trimright [dict get $size l] u]
-    set ng [dict get $size ng]
-    dict create type $type w [expr {$w / double($ng)}] l $l fingers $ng dummies [expr {$ng >= 4 ? 2 : 1}]
+    lassign [beltank::finger_size $size] w l ng
+    dict create type $type w $w l $l fingers $ng dummies [expr {$ng >= 4 ? 2 : 1}]
 }
 
 # DEVICES: name, type, size, the net on each track and the bulk ring, and the order of the

@@ -39,13 +39,10 @@ set devices [list \
     m8 [dict merge $gate_switch {type n}] {d pgate g en s iref bulk vss} \
     m7 [dict merge [dict get $inverter n] {type n}] {d enb g en s vss bulk vss}]
 
-# schematic sizes {w total l ng} to the primitive's {w per finger, l, fingers}
+# the schematic's size as the device primitive's parameters
 proc vco_bias::params {size} {
-    set w [expr {[string trimright [dict get $size w] u]}]
-    set l [expr {[string trimright [dict get $size l] u]}]
-    set ng [dict get $size ng]
-    return [dict create type [dict get $size type] w [expr {$w / $ng}] l $l fingers $ng \
-                dummies [expr {$ng >= 4 ? 2 : 1}]]
+    lassign [beltank::finger_size [dict remove $size type]] w l ng
+    return [dict create type [dict get $size type] w $w l $l fingers $ng dummies [expr {$ng >= 4 ? 2 : 1}]]
 }
 
 set shapes {}

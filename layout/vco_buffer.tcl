@@ -58,24 +58,20 @@ proc vco_buffer::flip {items {first 1}} {
 }
 
 proc vco_buffer::params {size type dummies} {
-    set w [string trimright [dict get $size w] u]
-    set l [string trimright [dict get $size l] u]
-    set ng [dict get $size ng]
-    dict create type $type w [expr {$w / $ng}] l $l fingers $ng dummies $dummies
+    lassign [beltank::finger_size $size] w l ng
+    dict create type $type w $w l $l fingers $ng dummies $dummies
 }
 
 # PLANS
 set pair [beltank::device_plan [vco_buffer::params $buffer_pair n 2]]
 set mim [beltank::mim_plan [dict create side $coupling]]
-set tail_w [expr {[string trimright [dict get $buffer_tail w] u] / double([dict get $buffer_tail ng])}]
-set ratio [expr {[dict get $buffer_tail ng] / [dict get $tail_diode ng]}]
-set diode_w [expr {[string trimright [dict get $tail_diode w] u] / double([dict get $tail_diode ng])}]
-if {$diode_w != $tail_w || [dict get $tail_diode l] ne [dict get $buffer_tail l] || \
-        [dict get $buffer_tail ng] % [dict get $tail_diode ng]} {
+lassign [beltank::finger_size $buffer_tail] tail_w tail_l tail_ng
+lassign [beltank::finger_size $tail_diode] diode_w diode_l diode_ng
+if {$diode_w != $tail_w || $diode_l != $tail_l || $tail_ng % $diode_ng} {
     error "vco_buffer: the tail ($buffer_tail) and its diode ($tail_diode) need fingers of one size and a whole ratio"
 }
-set tail [beltank::mirror_fold [dict create type n w $tail_w l [string trimright [dict get $buffer_tail l] u] \
-    fingers [dict get $tail_diode ng] ratio $ratio dummies 2] {3 4 2}]
+set tail [beltank::mirror_fold [dict create type n w $tail_w l $tail_l \
+    fingers $diode_ng ratio [expr {$tail_ng / $diode_ng}] dummies 2] {3 4 2}]
 set m10 [beltank::device_plan [vco_buffer::params $buffer_mirror p 2]]
 set m11 [beltank::device_plan [vco_buffer::params $bias_switch p 1]]
 lassign [dict get $pair size] pair_w pair_h

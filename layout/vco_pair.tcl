@@ -24,14 +24,6 @@ namespace eval vco_pair {
     variable exit 4000              ;# the vss bar's exits, 3.7 mA each
 }
 
-# a size from the schematic's sizes as um: finger width, length, fingers
-proc vco_pair::fingers {size} {
-    set w [string trimright [dict get $size w] u]
-    set l [string trimright [dict get $size l] u]
-    set ng [dict get $size ng]
-    list [expr {$w / double($ng)}] $l $ng
-}
-
 proc vco_pair::field {layer box {margin 100}} {
     lassign $box x0 y0 x1 y1
     list $layer [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
@@ -82,10 +74,10 @@ proc vco_pair::ring_tie {x ring_y0 ring_y1 bar_y0 bar_y1} {
 }
 
 # PLANS
-lassign [vco_pair::fingers $pair] pair_w pair_l pair_ng
+lassign [beltank::finger_size $pair] pair_w pair_l pair_ng
 set pair [beltank::xpair_plan [list type n w $pair_w l $pair_l fingers $pair_ng dummies 2]]
-lassign [vco_pair::fingers $reference] ref_w ref_l ref_ng
-lassign [vco_pair::fingers $tail] tail_w tail_l tail_ng
+lassign [beltank::finger_size $reference] ref_w ref_l ref_ng
+lassign [beltank::finger_size $tail] tail_w tail_l tail_ng
 if {$ref_w != $tail_w || $ref_l != $tail_l || $tail_ng % $ref_ng} {
     error "vco_pair: the tail ($tail) and the reference ($reference) need fingers of one size and a whole ratio"
 }

@@ -285,6 +285,14 @@ test rows-fold-refused {mirror_fold refuses a mirror that no choice folds, choic
         [refusal {beltank::mirror_fold {type q w 4 l 0.5 fingers 2 ratio 50 dummies 2} {3}}]
 } {{mirror: rows = none of 2, 4 folds this mirror} {mirror: rows = 1 is below 2} {mirror: rows = 5 is above 4} {mirror: rows choices are empty} {mirror: type = 'q' must be one of n, p}}
 
+test finger-size {a schematic size as finger width, length and fingers in um, the width divided as a real number} {
+    lmap size {{w 120u l 0.13u ng 12} {w 10u l 0.3u ng 4} {w 2.4u l 0.13u ng 2}} {beltank::finger_size $size}
+} {{10.0 0.13 12} {2.5 0.3 4} {1.2 0.13 2}}
+
+test finger-size-refused {a size without its unit, without ng, with no fingers or not a dict is refused} {
+    lmap size {{w 10 l 0.3u ng 4} {w 10u l 0.3u} {w 10u l 0.3u ng 0} x} {refusal [list beltank::finger_size $size]}
+} {{size: w = '10' is not a length in um (such as 10u)} {size: ng is missing from 'w 10u l 0.3u'} {size: ng = 0 is below 1} {size: size must be a dict of w, l and ng, got 'x'}}
+
 test ports-mirror {mirror ports} {
     lsort [dict keys [dict get [beltank::mirror_plan $tail] ports]]
 } {bulk out ref s}

@@ -125,3 +125,28 @@ proc beltank::read_table {path kind columns check} {
 proc beltank::decimal {text} {
     return [regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $text]
 }
+
+# A schematic's device size {w 120u l 0.13u ng 12} as {finger width, length, fingers} in um,
+# for the finger-row primitives.
+proc beltank::finger_size {size} {
+    if {[catch {dict size $size}]} {
+        fail size size "must be a dict of w, l and ng, got '$size'"
+    }
+    set values {}
+    foreach key {w l} {
+        if {![dict exists $size $key]} {
+            fail size $key "is missing from '$size'"
+        }
+        set value [dict get $size $key]
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?u$} $value -> number]} {
+            fail size $key "= '$value' is not a length in um (such as 10u)"
+        }
+        lappend values [string trimright $value u]
+    }
+    if {![dict exists $size ng]} {
+        fail size ng "is missing from '$size'"
+    }
+    set fingers [whole size ng [dict get $size ng] 1]
+    lassign $values w l
+    list [expr {$w / double($fingers)}] $l $fingers
+}

@@ -40,6 +40,8 @@ A diode-connected reference R and an output O. `fingers` is the reference's fing
 
 A mirror in rows also returns `tracks`, each net's Metal2 track in every row as a span in y, bottom row first, so that a cell can strap the rows between the collectors (vco_buffer does). `beltank::mirror_fold PARAMS CHOICES` plans the mirror in the first row count of `CHOICES` (each 2 to 4) that folds it as above and refuses the mirror when none does; the vco's cells take their tails with choices `{3 4 2}`, so that the design's tails fold into three rows and the faults' halved tails into four (vco_pair) or two (vco_buffer).
 
+`beltank::finger_size SIZE` turns a schematic's size (`{w 120u l 0.13u ng 12}`) into the finger width, length and finger count in um that the finger-row primitives take, so that the vco's cells and tg_mux draw the sizes of their schematics; a size without its unit or its finger count is refused.
+
 ## guard_ring
 
 A closed ring of substrate ties (`type p`, p+ diffusion) or well ties (`type n`, n+ diffusion in NWell that reaches 0.24 um beyond the ring) around `box {x0 y0 x1 y1}` in um, with a contact ring 0.07 um inside both edges and Metal1 over the whole ring. `width` defaults to 0.5 um and lies from 0.3 to 2 um. The port is `bulk` on Metal1.
