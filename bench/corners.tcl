@@ -70,3 +70,27 @@ proc corners::header {name corner folder root} {
     close $channel
     return $header
 }
+
+# Sets the environment in which signoff runs a command bench, for a run outside signoff at a
+# corner: the header written into folder, the netlist, the folder and the corner's values.
+proc corners::environment {name corner folder root netlist} {
+    set ::env(SIGNOFF_HEADER) [header $name $corner $folder $root]
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_CORNER) $name
+    set ::env(SIGNOFF_PROCESS) [dict get $corner process]
+    set ::env(SIGNOFF_TEMP) [dict get $corner temp]
+    set ::env(SIGNOFF_VDD) [dict get $corner vdd]
+    set ::env(PDK) ihp-sg13g2
+}
+
+# Runs bench/SCRIPT in that environment and prints its figures and notes, each prefixed with
+# the corner's name; fails with the bench's output when the bench fails.
+proc corners::run_bench {root script name} {
+    if {[catch {exec tclsh [file join $root bench $script] 2>@1} output]} {
+        error $output
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = } $line] || [regexp {^note:} $line]} {puts "$name.$line"}
+    }
+}

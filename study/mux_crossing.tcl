@@ -31,18 +31,7 @@ foreach name $names {
     dict with corners $name {}
     set run [file join $folder $name]
     file mkdir $run
-    set ::env(SIGNOFF_HEADER) [corners::header $name [dict get $corners $name] $run $root]
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set ::env(SIGNOFF_DIR) $run
-    set ::env(SIGNOFF_CORNER) $name
-    set ::env(SIGNOFF_VDD) $vdd
-    set ::env(PDK) ihp-sg13g2
+    corners::environment $name [dict get $corners $name] $run $root $netlist
     puts "# $name: $process, $temp C, $vdd V"
-    if {[catch {exec tclsh [file join $root bench mux.tcl] 2>@1} output]} {
-        puts stderr $output
-        exit 1
-    }
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = } $line] || [regexp {^note:} $line]} {puts "$name.$line"}
-    }
+    corners::run_bench $root mux.tcl $name
 }

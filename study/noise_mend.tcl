@@ -19,11 +19,6 @@ close $channel
 set nets {}
 for {set index 0} {$index < 4} {incr index} {lappend nets gp$index gn$index}
 set netlist [noise::write [file join $run vco_longer.spice] [budget::resistors_longer $text $nets $factor]\n]
-set ::env(SIGNOFF_HEADER) [corners::header $name $corner $run $root]
-set ::env(SIGNOFF_NETLIST) $netlist
-set ::env(SIGNOFF_DIR) $run
-set ::env(SIGNOFF_CORNER) $name
-set ::env(SIGNOFF_TEMP) [dict get $corner temp]
-set ::env(SIGNOFF_VDD) [dict get $corner vdd]
+corners::environment $name $corner $run $root $netlist
 cd $root
 exec tclsh bench/noise.tcl >@ stdout 2>@ stderr
