@@ -8,11 +8,6 @@ set spirals [beltank::spiral_table layout/spirals.txt]
 set resistors [beltank::resistor_table layout/resistors.txt]
 beltank::tank prim_tank [list \
     spiral [dict merge [dict get $spirals spiral_4n1] {gds build/spiral/spiral_4n1.gds}] \
-    resistors $resistors fixed $fixed segments {
-        {68 40 rb_large}
-        {24 23 rb_small}
-        {24 23 rb_small}
-        {68 40 rb_large}
-    }]
+    resistors $resistors fixed $fixed segments $tank_segments]
 gds write build/gds/prim_tank.gds
 quit -noprompt

@@ -506,3 +506,19 @@ test bench-buffer-resistors {layout/resistors_buffer.txt holds the sizes of xsch
               && [lmap v [dict get $table $name] {expr {double($v)}}] eq [lmap v [dict get $expected $name] {expr {double($v)}}]}
     }
 } {1 1 1 1}
+
+# the tank's layout takes its segments from tank_segments, the schematic from segments
+test bench-tank-segments {tank_segments in xschem/vco_sizes.tcl draws the segments of the schematic's sizes} {
+    set sizes [interp create]
+    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
+    set segments [$sizes eval {set segments}]
+    set drawn [$sizes eval {set tank_segments}]
+    interp delete $sizes
+    set table [beltank::resistor_table [file join $root layout resistors.txt]]
+    list [llength $drawn] [lmap schematic $segments layout $drawn {
+        lassign $schematic width side length
+        lassign $layout fingers drawn_side name
+        expr {abs($fingers * 2.5 - $width) < 1e-9 && $side == $drawn_side
+              && abs([dict get $table $name l] - $length) < 1e-9}
+    }]
+} {4 {1 1 1 1}}

@@ -15,6 +15,15 @@ set segments {
     {170 40 1.5}
 }
 
+# the same segments as the tank's layout draws them: fingers of 2.5 um, coupling capacitor side,
+# the bias resistor by its name in layout/resistors.txt (tests/bench.tcl holds the two alike)
+set tank_segments {
+    {68 40 rb_large}
+    {24 23 rb_small}
+    {24 23 rb_small}
+    {68 40 rb_large}
+}
+
 # ladder resistors, rppd width and length, vss end first: tap0 to vss, tap1 to tap0, ...,
 # the switch to tap3
 set ladder {{2 4.0} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}
