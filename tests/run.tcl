@@ -421,6 +421,16 @@ proc layout_sample {name kinds} {
     return [list [lindex $drawn 0] [lindex $drawn 2]]
 }
 
+# FAULT PATCHES
+# signoff plants each fault with patch -p1; a patch whose context the sources have moved away
+# from would fail there, after the whole run
+test faults-apply {every patch of tests/faults applies to the sources exactly, without offset or fuzz} {
+    lmap path [lsort [glob -directory [file join $root tests faults] *.patch]] {
+        set status [catch {exec patch --dry-run -p1 -d $root -i $path} output]
+        list [file tail $path] [expr {$status == 0 && ![regexp -nocase {offset|fuzz|failed} $output]}]
+    }
+} {{half_buffer_tail.patch 1} {half_tail.patch 1} {missing_guard_ring.patch 1}}
+
 source [file join $root tests spiral.tcl]
 source [file join $root tests varactor.tcl]
 source [file join $root tests measure.tcl]
