@@ -221,7 +221,7 @@ vco-extracted-cells: schematic extract
 # the vco's crossings on our extraction of the whole vco
 vco-extracted-crossings: schematic extract
 	@mkdir -p build/study
-	for corner in ss_cold ff_hot tt_wcs_q7 tt_bcs_q13; do \
+	for corner in ss_cold ff_hot tt_wcs_q7 tt_bcs_q13 ss_bcs_typ ss_bcs_low ss_bcs_cold ss_bcs_hot ss_bcs_cold_high ff_wcs_hot ff_wcs_hot_high; do \
 		tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted build/study/vco_xvco_crossings $$corner || exit 1; \
 	done | tee build/study/vco_xvco_crossings.txt
 
