@@ -250,7 +250,7 @@ noise-mend: schematic extract
 # bench finds
 loss-budget: schematic extract
 	@mkdir -p build/study
-	for run in "typical 0.3278" "slow_hot 0.3734" "fast_cold 0.3406"; do \
+	for run in "typical 0.4041" "slow_hot 0.4159" "fast_cold 0.4522"; do \
 		set -- $$run; tclsh study/loss_budget.tcl build/study/loss_budget/$$1 $$1 $$2 || exit 1; \
 	done | tee build/study/loss_budget.txt
 

@@ -12,7 +12,7 @@ namespace eval tank {
     }
     # taps as fractions of vddc and the centre tap at the pair's Vgs, from the vco's
     # operating point at typical
-    variable taps {0.2797 0.4448 0.5936 0.7128}
+    variable taps {0.4608 0.5513 0.6317 0.7127}
     variable vdd 1.2
     variable centre 0.511
     variable start 1.2e9

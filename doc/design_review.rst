@@ -26,7 +26,7 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - With SVaricap units and a large core the band misses 1.80 to 1.90 GHz at the corners.
      - high
      - Smaller NMOS-only core, AC-coupled MOS varactors, a band budget with buffer, pads and wiring included.
-     - On the extracted vco. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 79.5, 53.6 and 60.9 MHz of margin at typical, slow_hot and fast_cold. signoff's vco bench covers it on our extraction of the drawn vco, with the fixed capacitor trimmed there, with 73.3, 65.6 and 61.6 MHz in the clean CI run, and the four crossings of ``study/crossings.toml`` with 22.6 MHz or more (``make vco-extracted-crossings``, ``doc/vco_design.md``).
+     - On the extracted vco. ``make bench`` covers 1.80 to 1.90 GHz on the core schematic with 79.5, 53.6 and 60.9 MHz of margin at typical, slow_hot and fast_cold. signoff's vco bench covers it on our extraction of the drawn vco, with the fixed capacitor trimmed there, with 114.2, 51.6 and 99.2 MHz (``make test``), and the eleven crossings of ``study/crossings.toml`` with 27.9 MHz or more (``make vco-extracted-crossings``, ``doc/vco_design.md``).
    * - 4
      - A buffer that switches fully still gives 0.71 to 0.76 Vpp with half the core tail, so the half-tail fault is not caught.
      - high
@@ -132,3 +132,8 @@ Findings 1 to 12 come from the design review of our architecture ("Design review
      - medium
      - Each is timed under ``taskset -c 0,1`` before it enters CI; the noise transient runs outside CI.
      - On the extracted vco. One 75 ns transient of the extracted vco took 11.0 s and 12.5 s (typical, tune 0.6 V, ``ngspice -b`` under ``taskset -c 0,1``), and the half_buffer_tail fault, which rebuilds and re-extracts the vco, 98 s and 109 s whole in two runs. From them the vco bench's 81 transients come to some 8 min on two cores and the two faults to about 2 min; in the clean CI run the spec check took 484 s, the faults 110 s and the whole run 16 min 13 s (``doc/vco_design.md``, section Time). The noise bench's CI part took 60.8 s and 52.5 s at one corner under ``taskset -c 0,1``, and its trnoise transient, which runs outside CI, 671 to 785 s; with the noise bench the clean CI run took 19 min 23 s.
+   * - 25
+     - Slow transistors with bcs passives lift the band's bottom above 1.80 GHz (our crossings).
+     - high
+     - Lower taps raised to 0.46, 0.55 and 0.63 of vddc; C1 24.3 um.
+     - Extracted vco: 27.9 MHz or more at eleven crossings (``make vco-extracted-crossings``).

@@ -522,3 +522,17 @@ test bench-tank-segments {tank_segments in xschem/vco_sizes.tcl draws the segmen
               && abs([dict get $table $name l] - $length) < 1e-9}
     }]
 } {4 {1 1 1 1}}
+
+# vco_bias draws its ladder as rl0 to rl4 of layout/resistors.txt, the schematic from ladder
+test bench-ladder-resistors {rl0 to rl4 in layout/resistors.txt are the ladder of xschem/vco_sizes.tcl} {
+    set sizes [interp create]
+    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
+    set ladder [$sizes eval {set ladder}]
+    interp delete $sizes
+    set table [beltank::resistor_table [file join $root layout resistors.txt]]
+    list [llength $ladder] [lmap resistor $ladder index {0 1 2 3 4} {
+        lassign $resistor width length
+        expr {abs([dict get $table rl$index w] - $width) < 1e-9
+              && abs([dict get $table rl$index l] - $length) < 1e-9}
+    }]
+} {5 {1 1 1 1 1}}

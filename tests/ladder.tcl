@@ -246,7 +246,7 @@ test ladder-sample {layout/prim_ladder.tcl draws the bias cell's five 2 um resis
     set table [dict get $params resistors]
     list [dict get $params nets] \
         [lmap name [dict get $params chain] {list [dict get $table $name w] [dict get $table $name l]}]
-} {{vss tap0 tap1 tap2 tap3 top} {{2 4.0} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}}
+} {{vss tap0 tap1 tap2 tap3 top} {{2 6.76} {2 1.11} {2 0.955} {2 0.965} {2 3.3}}}
 
 test ladder-sample-2 {layout/prim_ladder_2.tcl holds the narrowest and widest, shortest and longest rppd} {
     set params [ladder_sample prim_ladder_2]
@@ -390,4 +390,4 @@ test ladder-metal-only {the ladder draws Metal1 and the ring's layers only} {
 test ladder-summary {the summary gives the size and the ports in um} {
     set summary [beltank::summary [ladder_plan $ladder_vco]]
     list [dict get $summary size] [lindex [dict get $summary ports top] 0]
-} {{16.400 11.060} m1}
+} {{16.400 13.820} m1}

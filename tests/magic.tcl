@@ -179,7 +179,7 @@ test pcells-placed {a PCell lands with its origin at the given place} {
     set children [cellname list children try_pcells]
     select cell [lindex [instance list children] 0]
     list $children [box values]
-} {rl0 {5 1.57 7 6.43}}
+} {rl0 {5 1.57 7 9.19}}
 
 test pcells-missing {a PCell without its GDS stops the drawing and writes no cell} {
     set failed [catch {beltank::draw_with_pcells try_pcells_none {shapes {} labels {}} {{nothing 0 0}}} message]

@@ -7,7 +7,7 @@ E {}
 T {Gate-bias ladder of the vco bias cell, rppd 2 um wide, 0.6 mA} -160 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rl0
 w=2e-6
-l=4.0e-6
+l=6.76e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -18,7 +18,7 @@ C {lab_pin.sym} 0 -30 0 0 {name=p1 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 0 30 0 0 {name=p2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rl1
 w=2e-6
-l=2.25e-6
+l=1.11e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -29,7 +29,7 @@ C {lab_pin.sym} 200 -30 0 0 {name=p3 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 200 30 0 0 {name=p4 sig_type=std_logic lab=tap0}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rl2
 w=2e-6
-l=2.0e-6
+l=0.955e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -40,7 +40,7 @@ C {lab_pin.sym} 400 -30 0 0 {name=p5 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 400 30 0 0 {name=p6 sig_type=std_logic lab=tap1}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rl3
 w=2e-6
-l=1.55e-6
+l=0.965e-6
 model=rppd
 body=vss
 spiceprefix=X

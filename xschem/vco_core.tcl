@@ -94,7 +94,7 @@ proc core {mirror} {
     # without the overshoot that a fall from vddc would add to the growing swing.
     set nodes {vss tap0 tap1 tap2 tap3 top}
     set x 800
-    foreach resistor $::ladder index {0 1 2 3 4} {
+    foreach resistor $::core_ladder index {0 1 2 3 4} {
         lassign $resistor width length
         rppd Rl$index $x 700 [lindex $nodes [expr {$index + 1}]] [lindex $nodes $index] $length $width
         incr x 150

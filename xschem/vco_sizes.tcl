@@ -25,16 +25,20 @@ set tank_segments {
 }
 
 # ladder resistors, rppd width and length, vss end first: tap0 to vss, tap1 to tap0, ...,
-# the switch to tap3
-set ladder {{2 4.0} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}
+# the switch to tap3 (layout/resistors.txt draws them as rl0 to rl4)
+# The lower taps sit at 0.46, 0.55 and 0.63 of vddc, so that every segment is well inverted
+# at tune 0 V even with slow transistors at the low supply; the top tap stays at 0.71 of vddc
+# for the gate oxide.
+set ladder {{2 6.76} {2 1.11} {2 0.955} {2 0.965} {2 3.3}}
 
-# The core bench's cell carries 100 fF of estimated buffer load on each tank node and its
-# own small inverter. In the vco the buffer's input replaces that load, so the fixed
-# capacitor is trimmed to centre the band again, and the inverter also drives the precharge
-# capacitor, so it is larger.
+# The core bench's cell carries 100 fF of estimated buffer load on each tank node, its
+# own small inverter and the earlier ladder, whose lowest tap sits at 0.28 of vddc. In the
+# vco the buffer's input replaces that load, so the fixed capacitor is trimmed to centre the
+# band again, and the inverter also drives the precharge capacitor, so it is larger.
 set core_fixed    26.5
 set core_inverter {n {w 1u l 0.13u ng 1} p {w 2u l 0.13u ng 1}}
-set fixed         24.0
+set core_ladder   {{2 4.0} {2 2.25} {2 2.0} {2 1.55} {2 3.3}}
+set fixed         24.3
 set inverter      {n {w 10u l 0.13u ng 2} p {w 10u l 0.13u ng 2}}
 
 # enable and bias

@@ -165,7 +165,7 @@ Every sample cell is in `signoff/vco.toml` and passes signoff's drc, lvs and pex
 | prim_mirror_rows_2 | mirror n, w 2, l 1, reference 4 fingers, ratio 6, 1 dummy, 2 rows, ring 2 um | second point, the reference shared by two rows, 314.19 um2 |
 | prim_device_p | device p, w 5, l 0.13, 4 fingers, 2 dummies, n ring 0.5 um | the bias cell's ladder switch, 20 um, 56.081 um2 |
 | prim_device_n | device n, w 2, l 0.13, 2 fingers, 1 dummy, p ring 0.5 um | the enable switch, 4 um, 20.922 um2 |
-| prim_ladder | ladder, rl0 to rl4 (2 um wide, 4.0, 2.25, 2.0, 1.55 and 3.3 um long), nets vss tap0 tap1 tap2 tap3 top, ring 0.5 um | the vco bias cell's gate-bias ladder, 183.04 um2 |
+| prim_ladder | ladder, rl0 to rl4 (2 um wide, 6.76, 1.11, 0.955, 0.965 and 3.3 um long), nets vss tap0 tap1 tap2 tap3 top, ring 0.5 um | the vco bias cell's gate-bias ladder, 228.46 um2 |
 | prim_ladder_2 | ladder, rl_long (5 by 50 um), rl_short (2 by 0.5 um) and rl_mid (3.5 by 12 um), nets vss tap0 tap1 top, ring 2 um | second point, narrowest and widest, shortest and longest rppd, 1079.8 um2 |
 | prim_mim | mim, side 32 | the bias cell's C2, 1248.3 um2 |
 | prim_mim_2 | mim, side 5 | second point, smallest MIM, 65.72 um2 |
@@ -174,7 +174,7 @@ Every sample cell is in `signoff/vco.toml` and passes signoff's drc, lvs and pex
 | prim_varactor_array | varactor_array, finger 2.5, l 0.5, 1 dummy, segments of 68, 24, 24 and 68 fingers on 40, 23, 23 and 40 um MIMs with rb_large, rb_small, rb_small and rb_large | the tank study's banks (170 and 60 um varactors), 26546 um2 |
 | prim_varactor_array_2 | varactor_array, finger 2.0, l 0.4, 1 dummy, segments of 32 and 16 fingers on 20 and 12 um MIMs with rb_small and rb_large | second point, 4438.2 um2 |
 | prim_varactor_array_3 | varactor_array, finger 10, l 0.5, 4 dummies, ring 2 um, segments of 2 and 8 fingers on 5 and 75 um MIMs with rb_short (0.5 by 0.5 um) and rb_long (5 by 50 um) | third point, widest finger with the shortest and the largest rppd, 29609 um2 |
-| prim_tank | tank: spiral_4n1, the prim_varactor_array segments and the vco's fixed capacitor (`fixed` in `xschem/vco_sizes.tcl`, 24.0 um); signed off on our own extraction | the vco's tank, 132280 um2 (`doc/vco_design.md`) |
+| prim_tank | tank: spiral_4n1, the prim_varactor_array segments and the vco's fixed capacitor (`fixed` in `xschem/vco_sizes.tcl`, 24.3 um); signed off on our own extraction | the vco's tank, 132360 um2 (`doc/vco_design.md`) |
 | prim_rf_pad | rf_pad pad60, exit at the bottom, shield pitch 2 um | the vco's output pad, 4680 um2 |
 | prim_rf_pad_2 | rf_pad pad80, exit to the right, shield pitch 1 um | second point, 7840 um2 |
 | prim_rf_pad_3 | rf_pad pad34 (34.2 um), a 30 um exit of 7 um to the left, 10 um strips on 0.3 um slots, no inset | third point, smallest pad, widest exit and strips, 1648.4 um2 |

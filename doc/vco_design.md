@@ -67,7 +67,7 @@ The NMOS device changes by a factor of 10 and its step moves with its tap. The P
 
 ### Segments and gate bias
 
-Four segments a side (finding 17), each one merged device with one bias resistor. The large segments sit at the lowest and highest taps and the small ones between them, so the tuning gain stays near constant across the band. The taps divide vddc, at 0.280, 0.445, 0.594 and 0.713 of it at typical (operating point of the typical tune 0 V deck with en high), so the steps move with the supply. At slow_hot the lower taps invert the varactors less at the top of the tune range, which raises the top end, and at fast_cold the higher taps lower the bottom end. Both help the corner that limits.
+Four segments a side (finding 17), each one merged device with one bias resistor. The large segments sit at the lowest and highest taps and the small ones between them, so the tuning gain stays near constant across the band. The taps divide vddc, at 0.280, 0.445, 0.594 and 0.713 of it at typical (operating point of the typical tune 0 V deck with en high), so the steps move with the supply. At slow_hot the lower taps invert the varactors less at the top of the tune range, which raises the top end, and at fast_cold the higher taps lower the bottom end. Both help the corner that limits. They do not help where slow transistors meet bcs passives, so the vco's own ladder sets its lower taps higher (section Gate-bias taps), and the core bench's cell keeps these taps.
 
 The ladder's switch is at its top. With en low the ladder is open and every gate rests at vss, and with en high the gates rise to their taps. A switch at the bottom would leave the gates at vddc with en low, so at turn-on the top gate would fall from vddc while the swing grows. We chose the top from that reasoning and did not simulate the other position.
 
@@ -151,7 +151,7 @@ The core bench (`make bench`):
 | slow_hot | 0.867 V | 0.937 V | 1.113 V | 1.300 V | 1.32 V |
 | fast_cold | 1.183 V | 1.293 V | 1.174 V | 1.475 V | 1.32 V |
 
-The vco bench, over the whole run from the en edge and both ends of the tune range (`signoff sim signoff/vco.toml vco --schematic` for the corners and their eight samples, `make vco-crossings` for the crossings):
+The vco bench, over the whole run from the en edge and both ends of the tune range (`signoff sim signoff/vco.toml vco --schematic` for the corners and their eight samples, `make vco-crossings` for the crossings), on the schematic with the core bench's ladder and the 25.2 um fixed capacitor:
 
 | Run | Gate above body | Gate above tune | Tune above gate | Largest in eight samples | Gates above 1.32 V |
 |---|---|---|---|---|---|
@@ -163,22 +163,22 @@ The vco bench, over the whole run from the en edge and both ends of the tune ran
 | tt, wcs passives, ind_q 7 | 1.082 V | 1.000 V | 1.253 V | | 0 |
 | tt, bcs passives, ind_q 13 | 1.163 V | 1.068 V | 1.283 V | | 0 |
 
-Every figure is within 1.32 V. The largest is 1.318 V, the top gate (gp3 or gn3) against body at fast_cold and tune 1.2 V in one sample, only 2 mV inside the rating (1.316 V with C2 at 32 um); the first mismatch draw, before the schematic was split into subcells, gave 1.314 V there. Tune above the lowest gate (gp0, gn0) at tune 1.2 V is the figure that turn-on raises: by 102, 121 and 125 mV over the core bench's settled figure at typical, slow_hot and fast_cold, against 187 to 301 mV in the core bench's own whole run. With the vco's tank replaced by the extracted tank cell the largest figure is 1.296 V (fast_cold, `make vco-extracted-tank`).
+Every figure is within 1.32 V. The largest is 1.318 V, the top gate (gp3 or gn3) against body at fast_cold and tune 1.2 V in one sample, only 2 mV inside the rating (1.316 V with C2 at 32 um); the first mismatch draw, before the schematic was split into subcells, gave 1.314 V there. Tune above the lowest gate (gp0, gn0) at tune 1.2 V is the figure that turn-on raises: by 102, 121 and 125 mV over the core bench's settled figure at typical, slow_hot and fast_cold, against 187 to 301 mV in the core bench's own whole run. With the vco's tank replaced by the extracted tank cell the largest figure was 1.296 V (fast_cold, `make vco-extracted-tank`). On the extracted vco with its own ladder the largest figure is 1.289 V (fast_cold, 1.296 V in the samples), and 1.246 V at the crossings (section The vco after extraction).
 
 The first run of these figures, with the lowest ladder resistor at 3.25 um, put tune 1.326 V above gp0 and gn0 at fast_cold, two gates above the rating. We tried five changes in scratch copies of the generators, each run through the vco bench at the three corners and the ff, 125 C, 1.08 V crossing (attempts 10 to 14 below). A smaller precharge capacitor C2 takes out most of the tail's overshoot at fast_cold, but it slows the tail at typical and slow_hot and costs start-up time. A smaller bias resistor on the lowest segment did not help. Lengthening the lowest ladder resistor from 3.25 to 4.0 um lifts the lowest tap from 0.242 to 0.280 of vddc, which keeps the lowest gates about 30 mV higher at fast_cold and widens the band margin at every corner, because the lowest segment then inverts further at the bottom of the band. It also lifts the top tap from 0.698 to 0.713 of vddc, so the top gate's peak against body rose from 1.288 to 1.304 V at fast_cold. We kept 4.0 um.
 
 The ladder draws 0.60 mA, about a sixth of the core current. Raising all its resistors by 1.5 or 2 times, with the lowest one raised with them (attempt 14), saves 0.22 or 0.34 mA at fast_cold, but the gates settle up to 7 and 12 ns later, the bias network's phase noise at tune 0.3 V rises from -122.4 to -121.7 and -121.0 dBc/Hz (`bench/segment_gains.tcl` at typical), and tune above the lowest gate at fast_cold rises by 3 and 6 mV. Each setting costs the stretch row and a turn-on figure, so the ladder keeps its current.
 
-The vco bench reads the frequency only after the slowest segment's gate bias has settled within 5 mV, and it printed a settling time and a frequency in every run: at most 46.5 ns (slow_hot, tune 0 V), which leaves 28.5 ns, about 49 periods at 1.71 GHz, to read it. No run reads the frequency before the gates have settled.
+The vco bench reads the frequency only after the slowest segment's gate bias has settled within 5 mV, and it printed a settling time and a frequency in every run. On the extracted vco the latest is 53.6 ns after the en edge (a slow_hot sample, tune 0 V, 51.9 ns nominal), which leaves 20.4 ns, about 33 periods at 1.64 GHz, to read it. No run reads the frequency before the gates have settled.
 
 ## Review limits
 
-- Finding 16: the top tap was lowered from 0.78 to 0.70 of vddc, so the top gate peaked at 1.274 V at fast_cold in the core bench. The longer lowest ladder resistor of finding 20's mend put it at 0.713 of vddc, and the top gate now peaks at 1.293 V there, and at 1.305 V (1.318 V in the samples) in the vco bench from the en edge.
+- Finding 16: the top tap was lowered from 0.78 to 0.70 of vddc, so the top gate peaked at 1.274 V at fast_cold in the core bench. The longer lowest ladder resistor of finding 20's mend put it at 0.713 of vddc, and the top gate peaks at 1.293 V there in the core bench. The vco's ladder keeps the top tap at 0.711 of vddc, and on the extracted vco the largest gate figure from the en edge is 1.289 V (1.296 V in the samples).
 - Finding 17: one core transient of 75 ns at typical and tune 0.6 V took 5.39 s and 4.44 s in two runs under `taskset -c 0,1` with nothing else running (`time taskset -c 0,1 ngspice -b typical.tune0.60.sp` in `build/bench/vco_core/typical`, with the series resistors). The whole core bench, 39 such runs two at a time, adds about 3 minutes to CI. The clean CI run took 3 min 39 s under `taskset -c 0,1` with the core bench, and 9 min 28 s once signoff's vco bench and the two faults were added. Four segments stay.
 - Finding 18: the noise sum above.
-- Finding 19: the ladder is switched by en. By hand, for the ladder before its lowest resistor was lengthened and with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). With the present ladder the core bench gives 44.7 ns at typical and 47.3 ns at slow_hot, and 47.0 ns at typical with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. The gates need not settle inside the start-up window (finding 21), only before the frequency is read, which every vco bench run does (section Oxide). The en-low current is the vco bench's figure, 0.094 uA at worst (slow_hot).
+- Finding 19: the ladder is switched by en. By hand, for the ladder before its lowest resistor was lengthened and with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). With the present ladder the core bench gives 44.7 ns at typical and 47.3 ns at slow_hot, and 47.0 ns at typical with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. The gates need not settle inside the start-up window (finding 21), only before the frequency is read, which every vco bench run does (section Oxide). The en-low current is the vco bench's figure, 0.094 uA at worst (slow_hot) on the schematic, and on the extracted vco within the operating point's tolerance (section The vco after extraction).
 - Finding 20: the turn-on stress is the vco bench's, from the en edge (section Oxide), at the three corners, their eight samples each and the four crossings, the ff, 125 C, 1.08 V one among them. The ladder stays switched by en, and no weak always-on ladder was built. Tune stood 1.326 V above the lowest gates at fast_cold before the mend, and the largest figure is now 1.318 V.
-- Finding 21: the swing is not held back until the gates settle. The start-up row counts from the en edge to 90 % of the settled amplitude while the gates still rise (23.7 ns at slow_hot in the vco bench), and the frequency is read after the gates have settled (at most 46.5 ns after the edge).
+- Finding 21: the swing is not held back until the gates settle. The start-up row counts from the en edge to 90 % of the settled amplitude while the gates still rise (23.7 ns at slow_hot in the vco bench), and the frequency is read after the gates have settled (at most 53.6 ns after the edge on the extracted vco).
 
 ## What we tried
 
@@ -246,9 +246,18 @@ tankp and tankn are named nets of the cell, and the bench probes and kicks them 
 | M14, M15 | sg13_lv_nmos 120 um / 0.13 um in 24 fingers of 5 um | buffer pair, drains on outp and outn |
 | R3, R4 | rppd 40 um wide, 0.5 um long (about 5 ohm) | source degeneration |
 | dantenna, dpantenna in each analog_pad | 40 um by 1.1 um each | pad to vss, and pad to vddb |
-| C1 | cap_cmim 24.0 um square | fixed tank capacitor, trimmed on the extracted vco (25.2 um on the schematic with the extracted tank, 26.5 um in the core bench's cell) |
+| C1 | cap_cmim 24.3 um square | fixed tank capacitor, trimmed on the extracted vco (26.5 um in the core bench's cell) |
+| Rl0 to Rl4 | rppd 2 um wide, 6.76, 1.11, 0.955, 0.965 and 3.3 um long | gate-bias ladder, taps at 0.460, 0.550, 0.630 and 0.711 of vddc by hand (section Gate-bias taps) |
 
-The buffer's input replaces the 100 fF estimate that the core bench puts on each tank node, which first brought the fixed capacitor to 26.2 um. The extracted tank cell then showed the band 33 to 64 MHz lower than the schematic (below), so the fixed capacitor is 25.2 um, which centres the band for the extracted tank and leaves the schematic alone 37.2 MHz above the bottom of the band at fast_cold with the present sizes. The pads' diodes grew from the first 3 um squares to the analog pad's 40 um by 1.1 um stripes, which add about 16 fF more to each pad as the kit models them and lowered the pad swing by about 1.5 %.
+The buffer's input replaces the 100 fF estimate that the core bench puts on each tank node, which first brought the fixed capacitor to 26.2 um. The extracted tank cell then showed the band 33 to 64 MHz lower than the schematic (below), so the fixed capacitor went to 25.2 um, which centred the band for the extracted tank. The trims on the extracted vco have set it since (section The vco after extraction). The pads' diodes grew from the first 3 um squares to the analog pad's 40 um by 1.1 um stripes, which add about 16 fF more to each pad as the kit models them and lowered the pad swing by about 1.5 %.
+
+### Gate-bias taps
+
+The vco's ladder puts the taps at 0.461, 0.551, 0.632 and 0.713 of vddc (operating point of the noise bench's centre run at typical on the extracted vco; 0.460, 0.550, 0.630 and 0.711 by hand from 130 ohm/um and 35 ohm of ends for a 2 um rppd and 111 ohm for the switch). The whole ladder is 1988 ohm with the switch, as before, so it still draws 0.60 mA at 1.2 V. The core bench's cell keeps the earlier taps, 0.28 to 0.71 of vddc.
+
+A segment whose tap lies little above the varactor's threshold is only partly inverted at tune 0 V, and least with slow transistors at a low supply and -40 C. Its share of the bottom of the band then follows the threshold, and bcs passives, which take 10 % off the fixed and coupling capacitors, raise the bottom at the same crossing. With the lowest tap at 0.46 of vddc (0.50 V at 1.08 V) every segment is driven well past the threshold at tune 0 V, so the bottom of the band depends much less on it: slow transistors raise it by 21.8 MHz against typical ones, both with bcs passives and ind_q 13 at 27 C and 1.2 V (bias_scale 0.9 and 1.0, section The vco after extraction, crossing table). The top tap stays at 0.71 of vddc for the gate oxide (section Oxide).
+
+The steps now lie closer together in tune, so the in-band gain is higher: 668, 617 and 643 MHz/V at the band centre at typical, slow_hot and fast_cold (noise bench, section Phase noise), against the 500 MHz/V target of the core study. The lower gates have further to rise after the en edge, and the slowest settles within 5 mV 51.9 ns after it at slow_hot (section Oxide).
 
 ### Enable
 
@@ -285,7 +294,7 @@ signoff runs `tclsh bench/vco.tcl` as the command of [[bench]] vco, on the cell 
 
 Start-up counts from the en edge to 90 % of the settled tank amplitude, frequency is taken after the gate bias has settled, and the core current, the buffer's current (buffer_current_ma, the mean current of both pads' feed, for the width of the buffer's lines) and the pad swing and harmonics come from the last 10 ns. Each gate's peaks over the whole run from the en edge are printed beside them (section Oxide). The band margin uses the two ends, because the tuning curve rises monotonically (core bench table above). Where a run gives no figure (no oscillation), the script prints a note and no number, and signoff then finds the figure missing.
 
-`signoff sim signoff/vco.toml vco --schematic` (nominal runs, and eight mismatch samples at each corner), with the 25.2 um fixed capacitor and C2 at 32.5 um, before the trims on the extracted vco:
+`signoff sim signoff/vco.toml vco --schematic` (nominal runs, and eight mismatch samples at each corner), with the core bench's ladder, the 25.2 um fixed capacitor and C2 at 32.5 um, before the trims on the extracted vco:
 
 | Figure | typical | slow_hot | fast_cold | Row |
 |---|---|---|---|---|
@@ -305,7 +314,7 @@ Start-up counts from the en edge to 90 % of the settled tank amplitude, frequenc
 
 All four rows are met on the schematic at the three corners. The smallest margins are 37.2 MHz on the band at fast_cold, 0.109 Vpp on the swing and 26.3 ns on start-up at slow_hot, and 0.327 mA on the current at fast_cold. The harmonics at one pad miss the paper's -22 dBc at typical and fast_cold by up to 4 dB, where the buffer leaves class A. No row limits them, and more degeneration would cost the slow_hot swing.
 
-With the tank replaced by our extraction of prim_tank (`make vco-extracted-tank`, that is `tclsh study/vco_runs.tcl -tank extracted build/study/vco_xtank`, nominal runs, the rest of the vco still the schematic):
+With the tank replaced by our extraction of prim_tank (`make vco-extracted-tank`, that is `tclsh study/vco_runs.tcl -tank extracted build/study/vco_xtank`, nominal runs, the rest of the vco still the schematic), with the same earlier sizes:
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -314,7 +323,7 @@ With the tank replaced by our extraction of prim_tank (`make vco-extracted-tank`
 | pad_swing_vpp | 0.996 | 0.592 | 1.264 |
 | startup_ns | 6.9 | 22.7 | 3.8 |
 
-With the tank and every drawn subcell (vco_pair, vco_bias, vco_buffer, the two analog_pad cells) replaced by our extractions (`make vco-extracted-cells`, that is `tclsh study/vco_runs.tcl -tank extracted -subcells extracted build/study/vco_xcells`, nominal runs; the top cell's own wiring is still the schematic's, because the top cell is not drawn):
+With the tank and every drawn subcell (vco_pair, vco_bias, vco_buffer, the two analog_pad cells) replaced by our extractions (`make vco-extracted-cells`, that is `tclsh study/vco_runs.tcl -tank extracted -subcells extracted build/study/vco_xcells`, nominal runs; the top cell's own wiring is still the schematic's, because the top cell was not drawn yet), with the same earlier sizes:
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -331,7 +340,7 @@ Against the extracted tank alone the extracted subcells lower the band by 22 to 
 
 The drawn vco on our extraction, and the trims of the fixed capacitor and C2 made on it, are in section The vco after extraction.
 
-At the crossings (`make vco-crossings`, the same bench with signoff's form of header, nominal runs), on the schematic and with the extracted tank (`tclsh study/vco_runs.tcl -corners study/crossings.toml -tank extracted build/study/vco_xtank_crossings`):
+At the first four crossings (`make vco-crossings`, the same bench with signoff's form of header, nominal runs), on the schematic and with the extracted tank (`tclsh study/vco_runs.tcl -corners study/crossings.toml -tank extracted build/study/vco_xtank_crossings`), with the same earlier sizes:
 
 | Crossing | Bottom, top (MHz) | band_margin_mhz | with the extracted tank | pad_swing_vpp | startup_ns | Tail to 90 % (ns) |
 |---|---|---|---|---|---|---|
@@ -340,7 +349,7 @@ At the crossings (`make vco-crossings`, the same bench with signoff's form of he
 | tt, wcs passives, ind_q 7 | 1686.6, 2008.6 | 108.6 | 44.1 | 0.861 | 9.8 | 0.34 |
 | tt, bcs passives, ind_q 13 | 1804.7, 2145.7 | -4.7 | 32.3 | 1.048 | 8.3 | 0.43 |
 
-The schematic misses the bottom of the band by 4.7 MHz at typical transistors with bcs passives and ind_q 13, because the fixed capacitor allows for the tank's extracted capacitance. With the extracted tank (fixed capacitor off the centre lane) that crossing keeps 32.3 MHz, the smallest margin of the four. The crossings are no rows of the specification.
+The schematic misses the bottom of the band by 4.7 MHz at typical transistors with bcs passives and ind_q 13, because the fixed capacitor allows for the tank's extracted capacitance. With the extracted tank (fixed capacitor off the centre lane) that crossing keeps 32.3 MHz, the smallest margin of the four. The crossings on the extracted vco with the present sizes are in section The vco after extraction.
 
 ### Faults
 
@@ -355,62 +364,65 @@ Both fail pad_swing at slow_hot, and `signoff run` counts both as caught. At typ
 
 ## The vco after extraction
 
-signoff judges the rows on our extraction of the drawn vco (`make extract`, `build/extracted/vco.spice`, doc/vco_layout.md). The extraction's wiring lowers the band, so the fixed capacitor C1 and the precharge capacitor C2 were trimmed on it. Each trial changed the sizes in a copy of the project, rebuilt the layout and the extraction, and ran `signoff sim` on a configuration that names the extraction (nominal runs, `taskset` on two cores each):
+signoff judges the rows on our extraction of the drawn vco (`make extract`, `build/extracted/vco.spice`, doc/vco_layout.md). The extraction's wiring lowers the band, so the fixed capacitor C1 and the precharge capacitor C2 are trimmed on it, each trial in a copy of the project with the layout and the extraction rebuilt. C2 is 33.5 um, with which the slow_hot tail reaches 90 % in 6.6 ns (8.1 ns in the samples), inside our 10 ns target. C1 is 24.3 um, which leaves about equal margins at the two crossings that bound the band: 27.9 MHz at the bottom with slow transistors and bcs passives at -40 C and 1.08 V, and 31.0 MHz at the top with fast transistors and wcs passives at 125 C and 1.32 V (crossing table below).
 
-| Attempt | Change | Result |
-|---|---|---|
-| 15 | C1 23.6, 24.0 and 24.4 um, C2 33.5 um | smallest band margins 50.8 MHz (fast_cold), 61.6 MHz (fast_cold) and 45.9 MHz (slow_hot); 24.0 um chosen |
+The schematic is not trimmed on its own. With the present sizes it keeps 43.9 MHz of band at fast_cold, and its largest gate figure there is 1.307 V, because its pgate node lacks the extracted wiring that slows the precharge. The schematic is not the signed-off view.
 
-With C2 at 33.5 um the slow_hot tail reaches 90 % in 6.5 ns, inside our 10 ns target (11.6 ns at 32.5 um), and start-up there is 23.9 ns (30.3 ns at 32.5 um). The schematic is no longer trimmed: with these sizes it keeps only 2.0 MHz of band at fast_cold, and its largest gate figure at fast_cold is 1.321 V, 1 mV over the rating, because its pgate node lacks the extracted wiring that slows the precharge. The schematic is not the signed-off view, and the extraction keeps the gates inside the rating (below).
-
-The figures of the three views at the present sizes, nominal runs. The schematic and the schematic with the extracted tank come from `tclsh study/vco_runs.tcl FOLDER CORNER` and `tclsh study/vco_runs.tcl -tank extracted FOLDER CORNER`, one corner a run under `taskset`. The extracted vco's come from the clean CI run (`signoff run signoff/vco.toml`, the spec check), which also ran eight mismatch samples at each corner:
+The figures of the three views at the present sizes, nominal runs. The schematic and the schematic with the extracted tank come from `tclsh study/vco_runs.tcl FOLDER` and `tclsh study/vco_runs.tcl -tank extracted FOLDER`, the three corners a run, each run on one core under `taskset`. The extracted vco's come from `make test` (`signoff run signoff/vco.toml`, the spec check), which also ran eight mismatch samples at each corner:
 
 | Figure | Corner | Schematic | Extracted tank | Extracted vco |
 |---|---|---|---|---|
-| Bottom, top (MHz) | typical | 1789.3, 2142.6 | 1752.1, 2068.4 | 1726.7, 2027.7 |
-| | slow_hot | 1752.4, 2076.3 | 1714.7, 2005.3 | 1689.5, 1965.6 |
-| | fast_cold | 1798.0, 2181.8 | 1762.7, 2105.1 | 1738.4, 2064.0 |
-| band_margin_mhz | typical | 10.7 | 47.9 | 73.3 |
-| | slow_hot | 47.6 | 85.3 | 65.6 |
-| | fast_cold | 2.0 | 37.3 | 61.6 |
-| core_current_ma | typical | 3.195 | 3.196 | 3.197 (3.158 to 3.222 in the samples) |
-| | slow_hot | 2.782 | 2.782 | 2.778 (2.746 to 2.798) |
-| | fast_cold | 3.637 | 3.636 | 3.636 (3.595 to 3.670) |
-| pad_swing_vpp | typical | 1.004 | 1.003 | 0.994 |
-| | slow_hot | 0.637 | 0.622 | 0.590 |
-| | fast_cold | 1.269 | 1.269 | 1.264 |
-| startup_ns | typical | 7.5 | 6.2 | 7.1 |
-| | slow_hot | 18.9 | 17.5 | 23.9 |
-| | fast_cold | 4.5 | 3.5 | 3.9 |
-| Tail to 90 % (ns) | typical | 0.35 | 0.34 | 0.44 |
-| | slow_hot | 0.68 | 0.64 | 6.49 (4.55 to 8.31) |
+| Bottom, top (MHz) | typical | 1737.2, 2127.0 | 1703.7, 2054.1 | 1680.3, 2014.2 |
+| | slow_hot | 1701.2, 2060.1 | 1667.4, 1990.4 | 1644.3, 1951.6 |
+| | fast_cold | 1756.1, 2166.7 | 1723.7, 2091.3 | 1700.8, 2051.1 |
+| band_margin_mhz | typical | 62.8 | 96.3 | 114.2 (113.7 to 114.9 in the samples) |
+| | slow_hot | 98.8 | 90.4 | 51.6 (51.2 to 52.7) |
+| | fast_cold | 43.9 | 76.3 | 99.2 (98.1 to 99.7) |
+| core_current_ma | typical | 3.196 | 3.196 | 3.196 (3.161 to 3.221) |
+| | slow_hot | 2.783 | 2.783 | 2.779 (2.751 to 2.798) |
+| | fast_cold | 3.638 | 3.638 | 3.638 (3.596 to 3.669) |
+| pad_swing_vpp | typical | 1.010 | 1.007 | 0.996 (0.974 to 1.037) |
+| | slow_hot | 0.616 | 0.599 | 0.566 (0.549 to 0.585) |
+| | fast_cold | 1.282 | 1.280 | 1.275 (1.249 to 1.331) |
+| startup_ns | typical | 7.7 | 6.0 | 7.0 (5.9 to 7.3) |
+| | slow_hot | 19.9 | 18.1 | 25.4 (20.5 to 29.0) |
+| | fast_cold | 4.4 | 3.2 | 3.9 (3.3 to 4.5) |
+| Tail to 90 % (ns) | typical | 0.35 | 0.35 | 0.44 |
+| | slow_hot | 0.68 | 0.64 | 6.57 (4.62 to 8.12) |
 | | fast_cold | 0.23 | 0.23 | 0.27 |
-| Largest gate figure (V) | typical | 1.289 | 1.275 | 1.265 (1.268) |
-| | slow_hot | 1.234 | 1.228 | 1.228 (1.229) |
-| | fast_cold | 1.321 | 1.309 | 1.296 (1.302) |
-| buffer_current_ma | fast_cold | 11.51 | 11.51 | 11.47 (12.03) |
+| Largest gate figure (V) | typical | 1.244 | 1.236 | 1.236 (1.236) |
+| | slow_hot | 1.235 | 1.229 | 1.229 (1.229) |
+| | fast_cold | 1.307 | 1.297 | 1.289 (1.296) |
+| buffer_current_ma | fast_cold | 11.50 | 11.51 | 11.47 (12.03) |
 
-All four rows are met on the extracted vco at the three corners and in every sample: the smallest margins are 61.6 MHz on the band at fast_cold, 0.090 Vpp on the swing and 26.1 ns on start-up at slow_hot, and 0.330 mA on the current in fast_cold's sample 8. No gate passes the 1.32 V rating in any run. The extracted tank and the schematic still have the fixed capacitor of the extracted vco, so their bands sit 25 to 118 MHz higher. The buffer draws up to 12.03 mA (fast_cold, sample 4), just over the 12 mA its lines are drawn for (`signoff/pending`, plan:case:buffer_lines). The currents with en low read up to 0.62 uA on the extracted vco against some 3 nA on the schematic, and change sign between runs of the same netlist. They are the operating point's tolerance, not a leak: the same typical deck run by hand as an operating point, first with ngspice's defaults and then again with reltol 1e-6, abstol 1e-15 and vntol 1e-9, reads 477 nA and then 3.4 nA from vddc (a tight operating point alone did not converge). The bench does not run that second operating point yet (`signoff/pending`, plan:case:en_low_tolerance).
+All four rows are met on the extracted vco at the three corners and in every sample. The smallest margins are 51.6 MHz on the band (slow_hot, top of the band), 0.066 Vpp on the swing (0.049 Vpp in a sample) and 24.6 ns on start-up (21.0 ns in a sample) at slow_hot, and 0.331 mA on the current in fast_cold's sample 8. No gate passes the 1.32 V rating in any run. The swing at slow_hot is least at the bottom of the band, where the spiral's fixed series resistance leaves the tank the least Rp. The extracted tank and the schematic still have the fixed capacitor of the extracted vco, so their bands sit 23 to 116 MHz higher. The buffer draws up to 12.03 mA (fast_cold, sample 4), just over the 12 mA its lines are drawn for (`signoff/pending`, plan:case:buffer_lines). The currents with en low read up to 0.54 uA on the extracted vco against some 3 nA on the schematic, and change sign between runs of the same netlist. They are the operating point's tolerance, not a leak: the same typical deck run by hand as an operating point, first with ngspice's defaults and then again with reltol 1e-6, abstol 1e-15 and vntol 1e-9, read 477 nA and then 3.4 nA from vddc (a tight operating point alone did not converge; these two runs were made with the earlier ladder and fixed capacitor). The bench does not run that second operating point yet (`signoff/pending`, plan:case:en_low_tolerance).
 
-At the crossings of `study/crossings.toml` on the extracted vco (`make vco-extracted-crossings`, which runs `tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted`; nominal runs, one crossing a run under `taskset`):
+The vco bench also runs on the extracted vco at the crossings of `study/crossings.toml` (nominal runs). `make vco-extracted-crossings` runs them one after another with `tclsh study/vco_runs.tcl -corners study/crossings.toml -vco extracted`, and the figures below come from that command, two crossings at a time, one a core. The first four cross supply and temperature, and passives against typical transistors. The other seven put slow transistors against bcs passives, whose spreads both raise the bottom of the band, and fast transistors against wcs passives, whose spreads both lower its top. Each pairs ind_q and bias_scale with its passives as the corners do.
 
 | Crossing | Bottom, top (MHz) | band_margin_mhz | core_current_ma | pad_swing_vpp | startup_ns | Tail to 90 % (ns) | Largest gate figure (V) |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, wcs, ind_q 7 | 1722.9, 1974.5 | 74.5 | 2.770 | 0.687 | 14.9 | 11.4 | 1.234 |
-| ff, 125 C, 1.08 V, bcs, ind_q 13 | 1741.4, 2054.2 | 58.6 | 3.435 | 1.109 | 9.0 | 6.94 | 1.238 |
-| tt, wcs passives, ind_q 7 | 1667.8, 1965.9 | 65.9 | 3.145 | 0.842 | 7.8 | 0.38 | 1.238 |
-| tt, bcs passives, ind_q 13 | 1777.4, 2086.5 | 22.6 | 3.252 | 1.050 | 6.9 | 0.47 | 1.270 |
+| ss, -40 C, 1.08 V, wcs, ind_q 7 | 1647.9, 1960.1 | 60.1 | 2.770 | 0.670 | 15.7 | 11.7 | 1.234 |
+| ff, 125 C, 1.08 V, bcs, ind_q 13 | 1712.3, 2041.8 | 87.7 | 3.435 | 1.113 | 9.1 | 6.77 | 1.225 |
+| tt, wcs passives, ind_q 7 | 1623.2, 1951.7 | 51.7 | 3.144 | 0.824 | 7.9 | 0.38 | 1.238 |
+| tt, bcs passives, ind_q 13 | 1731.3, 2073.4 | 68.7 | 3.253 | 1.059 | 7.0 | 0.56 | 1.234 |
+| ss, 27 C, 1.2 V, bcs, ind_q 13 | 1753.1, 2090.3 | 46.9 | 2.976 | 0.914 | 8.6 | 6.39 | 1.236 |
+| ss, 27 C, 1.08 V, bcs, ind_q 13 | 1768.4, 2090.8 | 31.6 | 2.876 | 0.850 | 14.3 | 12.6 | 1.230 |
+| ss, -40 C, 1.08 V, bcs, ind_q 13 | 1772.1, 2091.7 | 27.9 | 2.877 | 0.841 | 13.1 | 11.7 | 1.231 |
+| ss, 125 C, 1.08 V, bcs, ind_q 13 | 1760.4, 2084.4 | 39.6 | 2.873 | 0.849 | 14.9 | 13.1 | 1.227 |
+| ss, -40 C, 1.32 V, bcs, ind_q 13 | 1741.3, 2090.5 | 58.7 | 3.078 | 0.971 | 5.0 | 0.35 | 1.246 |
+| ff, 125 C, 1.08 V, wcs, ind_q 7 | 1613.5, 1931.6 | 31.6 | 3.343 | 0.822 | 11.9 | 0.54 | 1.228 |
+| ff, 125 C, 1.32 V, wcs, ind_q 7 | 1605.0, 1931.0 | 31.0 | 3.511 | 0.890 | 5.5 | 0.31 | 1.236 |
 
-Every row's figure holds at the four crossings. The smallest band margin is 22.6 MHz, at typical transistors with bcs passives. At ss, -40 C and 1.08 V the tail takes 11.4 ns to reach 90 %, over our 10 ns target, which no row holds; start-up there is 14.9 ns.
+Every row's figure holds at the eleven crossings. The band's smallest margins are 27.9 MHz at its bottom, with slow transistors and bcs passives at -40 C and 1.08 V, and 31.0 MHz at its top, with fast transistors and wcs passives at 125 C and 1.32 V. Where slow transistors meet 1.08 V the tail takes 11.7 to 13.1 ns to reach 90 %, over our 10 ns target, which no row holds; start-up there is at most 15.7 ns.
 
 ### Faults on the extracted vco
 
-Each fault's patch halves a tail in `xschem/vco_sizes.tcl` and in the schematics written from it, and vco_pair's and vco_buffer's scripts draw the halved tail from those sizes (doc/vco_layout.md), so the fault's build (`make schematic build/extracted/vco.spice`) re-extracts the vco with it. In the clean CI run:
+Each fault's patch halves a tail in `xschem/vco_sizes.tcl` and in the schematics written from it, and vco_pair's and vco_buffer's scripts draw the halved tail from those sizes (doc/vco_layout.md), so the fault's build (`make schematic build/extracted/vco.spice`) re-extracts the vco with it. In `signoff run signoff/vco.toml` (`make test`):
 
 | Fault | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| half_tail, pad_swing_vpp | 0.551 | 0.0000019 (no start) | 0.945 |
-| half_buffer_tail, pad_swing_vpp | 0.549 | 0.378 | 0.693 |
+| half_tail, pad_swing_vpp | 0.532 | 0.0000013 (no start) | 0.935 |
+| half_buffer_tail, pad_swing_vpp | 0.552 | 0.369 | 0.699 |
 
 signoff counts both as caught at slow_hot. At typical and fast_cold the extracted vco still meets the swing row with either tail halved, which `signoff/pending` lists.
 
@@ -424,14 +436,14 @@ One 75 ns transient of the extracted vco at typical and tune 0.6 V (the typical 
 
 | Node | Total (fF) | To the other tank node | To the varactor gates | To every other net |
 |---|---|---|---|---|
-| tankp | 212.5 | 21.0 | 66.2 | 125.3 |
-| tankn | 226.1 | 21.0 | 66.2 | 138.8 |
+| tankp | 212.6 | 21.1 | 66.2 | 125.3 |
+| tankn | 226.0 | 21.1 | 66.2 | 138.7 |
 
-tankn carries 13.5 fF more than tankp, mostly the fixed capacitor's TopMetal1 bridge to tankn and its place left of the centre lane. The capacitance to the gates sits across the coupling capacitors, in series with the varactors. The whole effect of the layout, the devices' own extracted parasitics and the buffer's and gates' nets included, shows in the frequencies of the table above: with the same sizes, the schematic's band ends and the extracted vco's give the extracted tank 6.9 % more capacitance at the bottom of the band at typical (1 - (1726.7 / 1789.3)^2 of the extracted total) and 10.4 % at the top, where the varactors hold least.
+tankn carries 13.4 fF more than tankp, mostly the fixed capacitor's TopMetal1 bridge to tankn and its place left of the centre lane. The capacitance to the gates sits across the coupling capacitors, in series with the varactors. The whole effect of the layout, the devices' own extracted parasitics and the buffer's and gates' nets included, shows in the frequencies of the table above: with the same sizes, the schematic's band ends and the extracted vco's give the extracted tank 6.4 % more capacitance at the bottom of the band at typical (1 - (1680.3 / 1737.2)^2 of the extracted total) and 10.3 % at the top, where the varactors hold least.
 
 ### Areas
 
-From signoff's figures in the clean CI run:
+From signoff's figures in `signoff run signoff/vco.toml` (`make test`):
 
 | Cell | Area (um2) |
 |---|---|
@@ -439,8 +451,8 @@ From signoff's figures in the clean CI run:
 | vco_bias | 2824.1 |
 | vco_buffer | 10328 |
 | analog_pad (each) | 7679.3 |
-| prim_tank (the tank as its own cell) | 132280 |
-| vco, 265.74 by 768.93 um | 204340 |
+| prim_tank (the tank as its own cell) | 132360 |
+| vco, 265.74 by 769.23 um | 204415 |
 
 The spiral and the varactor array take most of the vco. `make views` draws the picture below with KLayout (`layout/views.py`), with the subcells named.
 
@@ -456,85 +468,85 @@ at fm = 1 MHz with tune at the band centre, and the stretch row phase_noise judg
 
 ### Method
 
-Every transient starts from the operating point with en and the reference current already on, kicks the tank with 100 uA for 0.1 ns and runs 45 ns. Its figures come from the last 10 ns, and a run whose gate bias has not settled within 5 mV before that window gives none. Starting with en on saves the 45 ns that the ladder needs after the en edge, so each run is 45 ns long against the vco bench's 75 ns.
+Every transient starts from the operating point with en and the reference current already on, kicks the tank with 100 uA for 0.1 ns and runs 45 ns. Its figures come from the last 10 ns, and a run whose gate bias has not settled within 5 mV before that window gives none. The gates settle 29.4 to 32.3 ns into these runs at the band centre (the loss budget's transients below), the latest 2.7 ns before the window at typical. Starting with en on saves the 45 ns that the ladder needs after the en edge, so each run is 45 ns long against the vco bench's 75 ns.
 
-- Band centre. A secant search on tune starts at 0.35 V and stops within 2 MHz of 1850 MHz. It took two transients at typical and fast_cold and three at slow_hot. kvco_hz_per_v is the slope from the centre run to the nearest other run of the search.
+- Band centre. A secant search on tune starts at 0.35 V and stops within 2 MHz of 1850 MHz. It took three transients at each corner. kvco_hz_per_v is the slope from the centre run to the nearest other run of the search.
 - Amplitude and power. The centre run gives the differential tank amplitude V (half of peak to peak) and the core's DC power, vdd times the mean vddc current with the reference and the ladder included. The tank power is P = V^2 / (2 Rp).
 - Tank. An AC run drives the tank nodes with a differential current at the centre tune. The pair's cross-coupling is broken there. Each gate of the pair follows its tank node through 1 H and is grounded through 1 F, so the operating point stays the oscillator's and the pair drives the tank as a transconductor without feedback. A copy of each pair device keeps its gate on the tank and its drain on a DC copy of the other tank node, so the tank still carries the pair's gate capacitance and its doubled gate-drain capacitance, while the copy's current goes into the copy's source. f0 is where Im Z changes sign and Rp = Re Z(f0). Q is taken from the slope of the phase at f0, Q = (f0 / 2) |d(phase)/df|, because Leeson's (f0 / (2 Q fm))^2 is that slope. The -3 dB width (q_3db) agrees within 0.3 %.
-- Noise factor. A .noise run of the same circuit gives the differential noise voltage density S_v at f0. The noise current at the tank nodes is S_v / Rp^2 (noise_density_a2_per_hz), and F = S_v / (4 k T Rp) against the tank's own 4 k T / Rp. Every source of the extraction counts: the pair, the spiral's series loss, the bias resistors, the varactors' series resistance, the buffer's input and the pads' load. The bench writes each source's share at f0 to `contributors.txt` in the run's folder. At typical the pair gives 66 % (its channel 49 %, its induced gate noise 15 %), the spiral 21 % and the eight bias resistors 10 %.
+- Noise factor. A .noise run of the same circuit gives the differential noise voltage density S_v at f0. The noise current at the tank nodes is S_v / Rp^2 (noise_density_a2_per_hz), and F = S_v / (4 k T Rp) against the tank's own 4 k T / Rp. Every source of the extraction counts: the pair, the spiral's series loss, the bias resistors, the varactors' series resistance, the buffer's input and the pads' load. The bench writes each source's share at f0 to `contributors.txt` in the run's folder. At typical the pair gives 65 % (its channel 49 %, its induced gate noise 15 %), the spiral 20 % and the eight bias resistors 10 %.
 - Flicker corner. A second .noise run from 1 kHz to 1 GHz gives each pair device's flicker share and the rest of its total. Both reach the tank by one path, so their ratio is the device's own, and they meet at pair_flicker_corner_hz. fc is where the pair's flicker current meets the whole white current at the tank, that is the pair's corner times the pair's share of the white noise at f0 (flicker_corner_hz).
 - Bias network. As `bench/segment_gains.tcl` does on the core schematic, the bench moves each segment's tap by 20 mV through a source in series with its two bias resistors (found by the nets gpN, gnN and tapN) and reads the frequency against the centre run. It steps up only, which halves those runs against segment_gains' plus and minus. The ladder is found from tap0 up to the switch on vddc by its nets, and its resistances, the switch's conductance and the gate capacitances come from the AC run's operating point. Every bias and ladder resistor's noise is summed through its segments' gains as segment_gains sums it, with each path's low-pass: (Rb + Rtap) Cg for a bias resistor, and the tap's two branches for a ladder resistor, whose taps add as phasors. The low-pass takes 0.003 to 0.009 dB at 1 MHz. The sum S_f (frequency_noise_hz2) gives Vm = sqrt(S_f) / Kvco, which is the paper's "total amplitude of all low frequency noise sources in V/sqrt(Hz)". The bench prints each source in segment_gains' form, S_f / (2 fm^2) (rl4_dbc and so on).
 - Figures of merit. fom_dbc = L - 20 log10(f0 / fm) + 10 log10(P_dc / 1 mW) with the row's L and the core's DC power, and fom_paper_dbc is the same from the paper's -110 dBc/Hz at 100 kHz from 1.8 GHz with 16 mA at 3 V.
 
-In equation (2) f0 is the centre run's frequency. The AC run's f0 lies 0.2 MHz above it at typical, 7.7 MHz at slow_hot and 20.3 MHz at fast_cold. We did not examine that difference further.
+In equation (2) f0 is the centre run's frequency. The AC run's f0 lies 5.3 MHz above it at typical, 13.5 MHz at slow_hot and 24.8 MHz at fast_cold. We did not examine that difference further.
 
 ### Equation (2) and Leeson's form
 
-Equation (2) as printed gives each of its terms 6.02 dB less than the usual forms. Its tank term has F k T / (2 P) where Leeson's form has 2 F k T / P, and its bias term is 1/2 (Kvco Vm / (2 fm))^2 where narrowband FM with Vm in V/sqrt(Hz) gives S_f / (2 fm^2) = 1/2 (Kvco Vm / fm)^2, the form of segment_gains. The bench prints pn_1mhz_dbc and its two terms from equation (2), as the specification asks, and pn_classic_1mhz_dbc with its terms from the usual forms beside them. The trnoise runs below agree with the usual form within 0.4 dB and lie 5.6 to 6.4 dB above equation (2).
+Equation (2) as printed gives each of its terms 6.02 dB less than the usual forms. Its tank term has F k T / (2 P) where Leeson's form has 2 F k T / P, and its bias term is 1/2 (Kvco Vm / (2 fm))^2 where narrowband FM with Vm in V/sqrt(Hz) gives S_f / (2 fm^2) = 1/2 (Kvco Vm / fm)^2, the form of segment_gains. The bench prints pn_1mhz_dbc and its two terms from equation (2), as the specification asks, and pn_classic_1mhz_dbc with its terms from the usual forms beside them. The trnoise runs below agree with the usual form within 1.3 dB and lie 4.7 to 5.9 dB above equation (2).
 
 ### Figures
 
-`signoff sim` on a configuration that holds only the vco's extraction and [[bench]] noise (nominal runs, under `taskset -c 6,7`):
+`signoff run signoff/vco.toml` (`make test`, the spec check's noise bench, nominal runs):
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| tune_v, freq_mhz (centre run) | 0.3278, 1850.48 | 0.3734, 1849.96 | 0.3406, 1851.03 |
-| kvco_hz_per_v | 4.283e8 | 5.339e8 | 3.398e8 |
-| k0 to k3 (MHz/V) | -21.85, -79.45, -96.09, -161.28 | 4.16, -29.83, -113.82, -315.93 | -85.09, -84.39, -76.98, -59.54 |
-| f0_mhz (AC) | 1850.67 | 1857.67 | 1871.36 |
-| rp_ohm | 259.49 | 216.28 | 294.96 |
-| q (q_3db) | 5.367 (5.379) | 4.369 (4.379) | 6.081 (6.094) |
-| tank_amplitude_v | 0.6049 | 0.3841 | 0.7145 |
-| power_w | 7.05e-4 | 3.411e-4 | 8.654e-4 |
-| core_power_mw | 3.838 | 3.006 | 4.802 |
-| noise_density_a2_per_hz | 1.68e-22 | 2.177e-22 | 1.355e-22 |
-| noise_factor | 2.630 | 2.141 | 3.104 |
-| pair_noise_share | 0.657 | 0.559 | 0.718 |
+| tune_v, freq_mhz (centre run) | 0.4041, 1850.12 | 0.4159, 1851.47 | 0.4522, 1848.14 |
+| kvco_hz_per_v | 6.683e8 | 6.174e8 | 6.426e8 |
+| k0 to k3 (MHz/V) | -161.72, -88.20, -98.86, -261.11 | -48.66, -68.02, -111.02, -353.61 | -190.69, -87.13, -90.25, -198.39 |
+| f0_mhz (AC) | 1855.39 | 1864.92 | 1872.97 |
+| rp_ohm | 259.98 | 217.01 | 295.01 |
+| q (q_3db) | 5.364 (5.375) | 4.368 (4.378) | 6.077 (6.089) |
+| tank_amplitude_v | 0.5952 | 0.3797 | 0.6981 |
+| power_w | 6.813e-4 | 3.321e-4 | 8.259e-4 |
+| core_power_mw | 3.838 | 3.007 | 4.802 |
+| noise_density_a2_per_hz | 1.688e-22 | 2.178e-22 | 1.362e-22 |
+| noise_factor | 2.648 | 2.150 | 3.121 |
+| pair_noise_share | 0.654 | 0.558 | 0.715 |
 | pair_flicker_corner_hz | 8.62e6 | 7.72e6 | 9.31e6 |
-| flicker_corner_hz | 5.66e6 | 4.31e6 | 6.69e6 |
-| frequency_noise_hz2 | 1.242 | 3.481 | 0.5845 |
-| Largest bias source, S_f / (2 fm^2) (dBc/Hz) | rl4, -127.6 | rl4, -123.1 | rl0, -131.2 |
-| vm (V/sqrt(Hz)) | 2.602e-9 | 3.495e-9 | 2.25e-9 |
-| pn_tank_1mhz_dbc | -118.15 | -113.86 | -119.88 |
-| pn_tank_white_1mhz_dbc (fc = 0) | -126.39 | -121.12 | -128.74 |
-| pn_bias_1mhz_dbc | -128.09 | -123.61 | -131.36 |
-| pn_1mhz_dbc (row: at most -125) | -117.73 | -113.43 | -119.58 |
-| pn_classic_1mhz_dbc (tank, bias) | -111.71 (-112.13, -122.07) | -107.40 (-107.84, -117.59) | -113.56 (-113.86, -125.34) |
-| fom_dbc | -177.24 | -173.99 | -178.12 |
+| flicker_corner_hz | 5.64e6 | 4.31e6 | 6.65e6 |
+| frequency_noise_hz2 | 3.274 | 5.066 | 1.94 |
+| Largest bias source, S_f / (2 fm^2) (dBc/Hz) | rl4, -122.8 | rl4, -121.1 | rl4, -125.1 |
+| vm (V/sqrt(Hz)) | 2.708e-9 | 3.645e-9 | 2.167e-9 |
+| pn_tank_1mhz_dbc | -117.99 | -113.72 | -119.68 |
+| pn_tank_white_1mhz_dbc (fc = 0) | -126.21 | -120.98 | -128.52 |
+| pn_bias_1mhz_dbc | -123.88 | -121.98 | -126.15 |
+| pn_1mhz_dbc (row: at most -125) | -116.99 | -113.12 | -118.80 |
+| pn_classic_1mhz_dbc (tank, bias) | -110.97 (-111.97, -117.86) | -107.10 (-107.70, -115.96) | -112.78 (-113.66, -120.13) |
+| fom_dbc | -176.50 | -173.69 | -177.32 |
 | fom_paper_dbc | -178.29 | -178.29 | -178.29 |
 
-The stretch row is missed at every corner, by 11.6 dB at slow_hot, where the swing is smallest and the top segment's gain largest. Without the flicker term equation (2) would give -124.15, -119.18 and -126.85 dBc/Hz, so the row would still be missed at typical and slow_hot. The tank term is the larger at every corner. The bias network's sum in the usual form, -122.07 dBc/Hz at typical and tune 0.328 V, agrees with segment_gains' -122.4 dBc/Hz on the core schematic at tune 0.3 V. The flicker factor (1 + fc / fm) adds 7.3 to 8.9 dB to the tank term.
+The stretch row is missed at every corner, by 11.9 dB at slow_hot, where the swing is smallest and the top segment's gain largest. Without the flicker term equation (2) would give -121.88, -118.44 and -124.16 dBc/Hz, so the row would still be missed at every corner. The tank term is the larger at every corner. The bias network's term is 4.5 dB above its figure on the core schematic (segment_gains, -122.4 dBc/Hz in the usual form at tune 0.3 V, against -117.86 here at typical), because the vco's taps put the steps of more segments inside the band (section Gate-bias taps); the ladder's top and bottom resistors lead it. The flicker factor (1 + fc / fm) adds 7.3 to 8.8 dB to the tank term.
 
 ### Hand check
 
-From the printed typical figures, f0 = 1850.48 MHz, q = 5.367, power_w = 7.05e-4, noise_factor = 2.6301, flicker_corner_hz = 5.663e6 and T = 300.15 K:
+From the printed typical figures, f0 = 1850.12 MHz, q = 5.364, power_w = 6.813e-4, noise_factor = 2.6481, flicker_corner_hz = 5.635e6 and T = 300.15 K:
 
-- (f0 / (2 Q fm))^2 = (1850.48 / 10.734)^2 = 29720, or 44.73 dB.
-- F k T / (2 P) = 2.6301 x 1.3806e-23 x 300.15 / 1.41e-3 = 7.730e-18, or -171.12 dB.
-- 1 + fc / fm = 6.663, or 8.24 dB.
-- The tank term is 44.73 - 171.12 + 8.24 = -118.15 dBc/Hz, as printed.
-- With kvco_hz_per_v = 4.283e8 and vm = 2.602e-9, 1/2 (Kvco Vm / (2 fm))^2 = 1/2 (5.572e-7)^2 = 1.552e-13, or -128.09 dBc/Hz, as printed.
-- Their sum, 1.531e-12 + 1.552e-13 = 1.686e-12, is -117.73 dBc/Hz, as printed.
+- (f0 / (2 Q fm))^2 = (1850.12 / 10.728)^2 = 29741, or 44.73 dB.
+- F k T / (2 P) = 2.6481 x 1.3806e-23 x 300.15 / 1.3626e-3 = 8.054e-18, or -170.94 dB.
+- 1 + fc / fm = 6.635, or 8.22 dB.
+- The tank term is 44.73 - 170.94 + 8.22 = -117.99 dBc/Hz, as printed.
+- With kvco_hz_per_v = 6.683e8 and vm = 2.708e-9, 1/2 (Kvco Vm / (2 fm))^2 = 1/2 (9.049e-7)^2 = 4.094e-13, or -123.88 dBc/Hz, as printed.
+- Their sum, 1.589e-12 + 4.094e-13 = 1.999e-12, is -116.99 dBc/Hz, as printed.
 
 `tests/noise.tcl` holds four more cases of equation (2) worked out apart from the bench, one 0.155 dB past the row's -125 dBc/Hz and one 0.097 dB inside it.
 
 ### Transient noise
 
-`study/noise_trnoise.tcl` (outside CI) simulates the same quantity a second way at typical. It runs the bench's search and tank runs, then puts a trnoise current source across the tank sized to the bench's noise current (1.68e-22 A^2/Hz, 2.049 uA rms at a sample every 20 ps), and runs 3 us of the extracted vco at the centre tune. A second 3 us run has the source at zero. From 100 ns on, each cycle's frequency from the rising zero crossings of the differential tank voltage (5364 cycles) goes through Welch's method (segments of 1024 cycles, halves overlapping, Hann window, 1.8 MHz bins). White frequency noise S_f averaged over 2 to 20 MHz gives L(1 MHz) = S_f / (2 fm^2). The first bin is left out, because the run without noise holds a settling residual there (0.92 Hz^2/Hz).
+`study/noise_trnoise.tcl` (outside CI) simulates the same quantity a second way at typical. It runs the bench's search and tank runs, then puts a trnoise current source across the tank sized to the bench's noise current (1.688e-22 A^2/Hz, 2.055 uA rms at a sample every 20 ps), and runs 3 us of the extracted vco at the centre tune. A second 3 us run has the source at zero. From 100 ns on, each cycle's frequency from the rising zero crossings of the differential tank voltage (5362 cycles) goes through Welch's method (segments of 1024 cycles, halves overlapping, Hann window, 1.8 MHz bins). White frequency noise S_f averaged over 2 to 20 MHz gives L(1 MHz) = S_f / (2 fm^2). The first bin is left out, because the run without noise holds a settling residual there (0.63 Hz^2/Hz).
 
-`taskset -c 6,7 tclsh study/noise_trnoise.tcl FOLDER 3`, three times, because ngspice's trnoise does not repeat its draws from one run to the next:
+`tclsh study/noise_trnoise.tcl FOLDER 3`, three studies side by side on two cores each (`taskset -c 0,1`, `2,3` and `4,5`), because ngspice's trnoise does not repeat its draws from one run to the next:
 
 | Run | S_f, 2 to 20 MHz (Hz^2/Hz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|
-| trnoise, first run | 1.716 | -120.66 |
-| trnoise, second run | 1.99 | -120.02 |
-| trnoise, third run | 1.682 | -120.75 |
-| trnoise, mean of the three | 1.796 | -120.47 |
-| source at zero (the simulator's own floor) | 0.0079 | -144.03 |
-| bench, Leeson's 2 F k T / P, fc = 0 | | -120.37 |
-| bench, equation (2), fc = 0 (pn_tank_white_1mhz_dbc) | | -126.39 |
+| trnoise, first run | 1.419 | -121.49 |
+| trnoise, second run | 1.672 | -120.78 |
+| trnoise, third run | 1.847 | -120.35 |
+| trnoise, mean of the three | 1.646 | -120.85 |
+| source at zero (the simulator's own floor) | 0.0055 | -145.57 |
+| bench, Leeson's 2 F k T / P, fc = 0 | | -120.19 |
+| bench, equation (2), fc = 0 (pn_tank_white_1mhz_dbc) | | -126.21 |
 
-The first run printed only the bands 2 to 8 MHz (1.402) and 8 to 20 MHz (1.85), and its figure above is their mean weighted by bins. The bins of a run scatter by some 30 % about its mean, and the second run reads low below 8 MHz while the third reads high there, so the frequency noise is white from 3.6 to 19.9 MHz as far as three runs show, as it should be for white noise in the tank. The transient agrees with Leeson's 2 F k T / P and not with equation (2)'s F k T / (2 P). This checks the white tank term (F, Q, Rp, P and their sizing) and not the flicker corner or the bias network, because the source is white and the gates' resistors make no noise in a transient. The two 3 us transients of a study, side by side on one core each, took 671 to 785 s, and a whole study 709 to 826 s.
+The bins of a run scatter by some 40 % about its mean, and the first run reads high below 8 MHz while the third reads low there. The mean of the three runs in each bin lies between 1.40 and 1.90 Hz^2/Hz without a trend, so the frequency noise is white from 3.6 to 19.9 MHz as far as three runs show, as it should be for white noise in the tank. The transient agrees with Leeson's 2 F k T / P within 1.3 dB (0.7 dB for the mean of the three) and not with equation (2)'s F k T / (2 P). This checks the white tank term (F, Q, Rp, P and their sizing) and not the flicker corner or the bias network, because the source is white and the gates' resistors make no noise in a transient. The two 3 us transients of a study, side by side on one core each, took 671 to 785 s in earlier runs, and a whole study took 709 to 826 s then and 645 to 662 s in these three.
 
 ### Loss budget of the tank
 
@@ -542,55 +554,55 @@ The first run printed only the bands 2 to 8 MHz (1.402) and 8 to 20 MHz (1.85), 
 
 | Share of the tank's conductance at f0 | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Tune, f0 | 0.3278 V, 1850.66 MHz | 0.3734 V, 1857.69 MHz | 0.3406 V, 1871.35 MHz |
-| Rp, Q | 259.49 ohm, 5.367 | 216.28 ohm, 4.369 | 294.96 ohm, 6.082 |
-| Spiral | 0.543 | 0.635 | 0.466 |
-| Gate-bias resistors through the coupling capacitors | 0.259 | 0.220 | 0.297 |
-| Varactors' series resistance | 0.035 | 0.018 | 0.046 |
+| Tune, f0 | 0.4041 V, 1855.41 MHz | 0.4159 V, 1864.90 MHz | 0.4522 V, 1872.97 MHz |
+| Rp, Q | 259.98 ohm, 5.364 | 217.01 ohm, 4.368 | 295.01 ohm, 6.077 |
+| Spiral | 0.541 | 0.632 | 0.465 |
+| Gate-bias resistors through the coupling capacitors | 0.265 | 0.226 | 0.302 |
+| Varactors' series resistance | 0.030 | 0.015 | 0.042 |
 | Buffer's gate-bias resistors | 0.011 | 0.008 | 0.013 |
 | MIM capacitors | 0.002 | 0.002 | 0.002 |
-| Sum of the groups | 0.849 | 0.883 | 0.824 |
+| Sum of the groups | 0.849 | 0.883 | 0.825 |
 | Rest (the pair's output conductance, the tail, the buffer's input, the pads, the substrate under the wiring) | 0.151 | 0.117 | 0.176 |
 
-The shares are taken one at a time, so their sum is a check and not an identity; the rest is what no group holds. By hand, the spiral's series resistance alone at typical is 2 x 2 pi x 1.85 GHz x 2.033 nH / 10 = 4.726 ohm, which at f0 = 1850.66 MHz (omega L = 47.28 ohm for 4.066 nH) is 47.28^2 / 4.726 = 473.0 ohm across the tank, 2.114 mS, or 0.549 of the tank's 3.854 mS, against the study's 0.543 for the series and substrate loss together. Besides the spiral, only the gate-bias resistors take more than a tenth, 22 to 30 % of the conductance. Made lossless, they would raise Q from 5.37 to 7.25 and Rp by 35 % at typical (4.37 to 5.60 and 28 % at slow_hot); with the tail's current fixed the swing would grow about as Rp, which we did not simulate. They were shortened to 1.5 and 4.6 um (902 and 2476 ohm) so that the gates settle soon after the en edge (section What we tried, attempt 5). Longer resistors load the tank less, since each reaches it through a coupling capacitor of about 0.8 or 2.4 pF, but make more noise at the gates and settle more slowly, so we ran the cheapest mend once, every gate-bias resistor twice as long (the loss-budget study's second AC and transient runs, and `make noise-mend`, which runs the noise bench with them):
+The shares are taken one at a time, so their sum is a check and not an identity; the rest is what no group holds. By hand, the spiral's series resistance alone at typical is 2 x 2 pi x 1.85 GHz x 2.033 nH / 10 = 4.726 ohm, which at f0 = 1855.41 MHz (omega L = 47.40 ohm for 4.066 nH) is 47.40^2 / 4.726 = 475.4 ohm across the tank, 2.104 mS, or 0.547 of the tank's 3.846 mS, against the study's 0.541 for the series and substrate loss together. Besides the spiral, only the gate-bias resistors take more than a tenth, 23 to 30 % of the conductance. Made lossless, they would raise Q from 5.36 to 7.30 and Rp by 36 % at typical (4.37 to 5.64 and 29 % at slow_hot); with the tail's current fixed the swing would grow about as Rp, which we did not simulate. They were shortened to 1.5 and 4.6 um (902 and 2476 ohm) so that the gates settle soon after the en edge (section What we tried, attempt 5). Longer resistors load the tank less, since each reaches it through a coupling capacitor of about 0.8 or 2.4 pF, but make more noise at the gates and settle more slowly, so we ran the cheapest mend once, every gate-bias resistor twice as long (the loss-budget study's second AC and transient runs, and `make noise-mend`, which runs the noise bench with them):
 
 | Bias resistors twice as long | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Rp, Q (AC) | 295.11 ohm, 6.107 | 241.31 ohm, 4.877 | 341.51 ohm, 7.046 |
-| Tank amplitude, design to mend (transient, V) | 0.605 to 0.674 | 0.384 to 0.462 | 0.715 to 0.776 |
-| Gates settled from the start of a run with en on (ns) | 29.7 to 34.3 | 28.7 to 33.7 | 25.7 to 29.6 |
-| pn_tank_1mhz_dbc, design to mend | -118.15 to -119.13 | -113.86 to -115.50 | -119.88 to -120.63 |
-| pn_bias_1mhz_dbc, design to mend | -128.09 to -126.75 | -123.61 to -122.64 | -131.36 to -130.23 |
-| pn_1mhz_dbc, design to mend | -117.73 to -118.44 | -113.43 to -114.73 | -119.58 to -120.18 |
+| Rp, Q (AC) | 296.59 ohm, 6.123 | 242.84 ohm, 4.891 | 342.49 ohm, 7.060 |
+| Tank amplitude, design to mend (transient, V) | 0.595 to none | 0.380 to 0.457 | 0.698 to 0.754 |
+| Gates settled from the start of a run with en on (ns) | 32.3 to 36.4 | 30.0 to 34.7 | 29.4 to 33.4 |
+| pn_tank_1mhz_dbc, design to mend | -117.99 to none | -113.72 to none | -119.68 to -120.34 |
+| pn_bias_1mhz_dbc, design to mend | -123.88 to none | -121.98 to none | -126.15 to -125.69 |
+| pn_1mhz_dbc, design to mend | -116.99 to none | -113.12 to none | -118.80 to -119.23 |
 
-Doubling the resistors gains 0.6 to 1.3 dB of phase noise and 10 to 20 % of swing, and costs about 5 ns of gate settling and 1 dB on the bias network's term. It does not bring the stretch row within reach (11.7 dB short at slow_hot), and we have not adopted it: the vco's rows, the gate oxide figures and the settling within the vco bench's window would all have to be run again with it. The tank's loss is mostly the spiral's, whose Q is the corner's ind_q, so a better stretch figure needs a higher-Q spiral or more tank swing (more core current, against the 4 mA row) more than a change of the bias network.
+The runs window their figures from 35 ns, so a run whose gates settle later gives none. With the mend the gates settle at 36.4 ns in the loss budget's typical transient, and in the noise bench's first search run at 37.1 ns (typical) and 35.0 ns (slow_hot), so the noise bench gives the mend's figures at fast_cold alone. There doubling the resistors gains 0.4 dB of phase noise and 8 % of swing (20 % at slow_hot), and costs about 4 ns of gate settling and 0.5 dB on the bias network's term. It does not bring the stretch row within reach, and we have not adopted it: the vco's rows, the gate oxide figures and the settling within the vco bench's window would all have to be run again with it. The tank's loss is mostly the spiral's, whose Q is the corner's ind_q, so a better stretch figure needs a higher-Q spiral or more tank swing (more core current, against the 4 mA row) more than a change of the bias network.
 
 ### What is estimated or left out
 
-- The flicker corner is Leeson's reading, the pair's own corner weighted by its share of the white noise. A cross-coupled pair with a symmetric waveform turns much less of its flicker noise into phase noise, so the true 1/f^3 corner lies lower and pn_1mhz_dbc is pessimistic by up to the 7.3 to 8.9 dB of the flicker factor. No simulation here gives the true corner. The tail's flicker noise reaches the tank only in common mode, which the linear runs do not turn into phase, so it is left out.
+- The flicker corner is Leeson's reading, the pair's own corner weighted by its share of the white noise. A cross-coupled pair with a symmetric waveform turns much less of its flicker noise into phase noise, so the true 1/f^3 corner lies lower and pn_1mhz_dbc is pessimistic by up to the 7.3 to 8.8 dB of the flicker factor. No simulation here gives the true corner. The tail's flicker noise reaches the tank only in common mode, which the linear runs do not turn into phase, so it is left out.
 - F is taken at the oscillator's DC operating point, with the pair at its balanced gm. Over a cycle the pair switches and gives less noise than at balance, so F, which the pair dominates, is likely high.
 - Vm is the bias network only. The tune line's own noise is not in it, because the tune voltage comes from off chip.
 - The varactors' series resistance is the typical value at every corner, as in the other benches.
-- The segment gains step one way only (20 mV up), and Kvco is a secant over 22 mV at typical, 3.8 mV at slow_hot and 9.4 mV at fast_cold, which enters only the printed kvco_hz_per_v and vm, not their product.
+- The segment gains step one way only (20 mV up), and Kvco is a secant over 26.8 mV at typical, 31.4 mV at slow_hot and 29.3 mV at fast_cold, which enters only the printed kvco_hz_per_v and vm, not their product.
 - Every node carries 1e12 ohm to ground (.option rshunt), because a node that only capacitors reach left ngspice's operating point with en high to its slow transient op (5 min 45 s against 0.5 s).
 
 ### Time
 
-The bench at one corner, at typical with the environment that signoff sets (a scratch runner that sets it as `study/noise_mend.tcl` does, without the change), took 52.7 s and 46.8 s in two runs under `taskset -c 6,7` before it entered CI, and 60.8 s and 52.5 s in two runs under `taskset -c 0,1` after the first clean CI run with it. The clean CI run with it, on a clean clone with an empty HOME under `taskset -c 0,1`, took 19 min 23 s, of which the spec check took 630 s and the faults 118 s. Each 45 ns transient takes about 5.7 s, and the AC and .noise runs about 0.4 s each. Typical and fast_cold need six transients (two for the search and four for the segment gains), slow_hot seven. The three corners in one `signoff sim` took 1 min 46 s, with signoff running corners side by side on the two cores (2 min 36 s of user time).
+The bench at one corner, at typical with the environment that signoff sets (a scratch runner that sets it as `study/noise_mend.tcl` does, without the change), took 52.7 s and 46.8 s in two runs under `taskset -c 6,7` before it entered CI, and 60.8 s and 52.5 s in two runs under `taskset -c 0,1` after the first clean CI run with it. The clean CI run with it, on a clean clone with an empty HOME under `taskset -c 0,1`, took 19 min 23 s, of which the spec check took 630 s and the faults 118 s. Each 45 ns transient takes about 5.7 s, and the AC and .noise runs about 0.4 s each. Each corner needs seven transients, three for the search and four for the segment gains. The three corners in one `signoff sim` took 1 min 46 s, with signoff running corners side by side on the two cores (2 min 36 s of user time).
 
 ## The tank cell after extraction
 
-prim_tank is the tank as it sits in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the vco's fixed capacitor below the array (25.2 um in the runs of this section, 24.0 um since the trim on the extracted vco, when the cell became 132280 um2; `make tank-ac` was not run again with it), left of the centre lane, its bottom plate bridged to tankn on TopMetal1 so that the lane stays free for the vco's lines. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 132599 um2. Moving the fixed capacitor off the lane lowered the extracted tank's band by 1.2 to 1.9 MHz (the tankp bus now runs over the bridge on tankn).
+prim_tank is the tank as it sits in the vco: spiral_4n1 with the varactor array below it (the study's four segments a side, `doc/primitives.md`) and the vco's fixed capacitor below the array (24.3 um, `fixed` in `xschem/vco_sizes.tcl`), left of the centre lane, its bottom plate bridged to tankn on TopMetal1 so that the lane stays free for the vco's lines. The array's tank buses on TopMetal2 rise to the spiral's leads, and its vss spines to the spiral's ring. It passes signoff's drc, lvs (through the kit's KLayout deck, because of the spiral) and pex on our own extraction (`make extract`), 132360 um2. Moving the fixed capacitor off the lane lowered the extracted tank's band by 1.2 to 1.9 MHz when it was 25.2 um (the tankp bus now runs over the bridge on tankn).
 
-`make tank-ac` runs the cell alone at typical with the taps at the vco's operating point (0.2797, 0.4448, 0.5936 and 0.7128 of 1.2 V), the centre tap held at 0.511 V and the varactors' series resistance in both netlists, and drives it with a differential AC current. f0 is where the impedance's imaginary part crosses zero and Q is f0 over the -3 dB width:
+`make tank-ac` runs the cell alone at typical with the taps at the vco's operating point (0.4608, 0.5513, 0.6317 and 0.7127 of 1.2 V, from the noise bench's centre run at typical), the centre tap held at 0.511 V and the varactors' series resistance in both netlists, and drives it with a differential AC current. f0 is where the impedance's imaginary part crosses zero and Q is f0 over the -3 dB width:
 
 | Tune | f0 schematic (MHz) | f0 extracted (MHz) | Shift (MHz) | Q schematic | Q extracted |
 |---|---|---|---|---|---|
-| 0 V | 1835 | 1797 | -38.3 | 6.52 | 6.53 |
-| 0.6 V | 2216 | 2137 | -78.8 | 6.28 | 6.36 |
-| 1.2 V | 2241 | 2159 | -82.1 | 6.24 | 6.33 |
+| 0 V | 1830 | 1792 | -38.5 | 6.54 | 6.55 |
+| 0.6 V | 2279 | 2192 | -87.9 | 6.28 | 6.37 |
+| 1.2 V | 2306 | 2214 | -91.7 | 6.25 | 6.34 |
 
-The tank alone resonates higher than in the vco, where the pair and the buffer add capacitance, so the shifts in the vco are smaller. With the vco's own tank replaced by the extracted cell (first with the 26.2 um fixed capacitor) the bottom of the band moved down by 32 to 33 MHz and the top by 58 to 64 MHz at the three corners. That is more than half of the margins of the schematic at the time (55.8 MHz at the bottom, 50.8 MHz at the top), so the study went back to its sizes. The top moves more than the bottom because Magic adds about 46 fF to each large segment's gate node (29 fF to vss and 17 fF to tune), which shortens the tuning range. We took the fixed capacitor down to 25.2 um, which balanced the margins with the extracted tank at 42.9 MHz (slow_hot, top) and 59.3 MHz (fast_cold, bottom) with the ladder of that time, and updated the vco tables above. With the present ladder and buffer, and the fixed capacitor moved off the centre lane, they are 42.4 and 70.7 MHz. The core bench's tables keep the core's own 26.5 um and its 100 fF estimates.
+The tank alone resonates higher than in the vco, where the pair and the buffer add capacitance, so the shifts in the vco are smaller. The rest of this section was run with the core bench's ladder. With the vco's own tank replaced by the extracted cell (first with the 26.2 um fixed capacitor) the bottom of the band moved down by 32 to 33 MHz and the top by 58 to 64 MHz at the three corners. That is more than half of the margins of the schematic at the time (55.8 MHz at the bottom, 50.8 MHz at the top), so the study went back to its sizes. The top moves more than the bottom because Magic adds about 46 fF to each large segment's gate node (29 fF to vss and 17 fF to tune), which shortens the tuning range. We took the fixed capacitor down to 25.2 um, which balanced the margins with the extracted tank at 42.9 MHz (slow_hot, top) and 59.3 MHz (fast_cold, bottom) with the ladder of that time, and updated the vco tables above. With the present buffer and the fixed capacitor moved off the centre lane, they were 42.4 and 70.7 MHz. The core bench's tables keep the core's own 26.5 um and its 100 fF estimates.
 
 Three findings from the extraction changed the flow:
 

@@ -19,7 +19,7 @@ The cross-coupled pair (xpair, 12 fingers of 10 um by 0.13 um a side, its own p 
 | vddc | Metal4 | bar under the mirror, joined to its source collectors and its n ring | tail and reference sources, NWell |
 | pgate | Metal3 | top of the mirror's left reference collector | mirror gate |
 
-The tail current is sized for 3.7 mA, the largest core current of any corner and sample (3.673 mA at fast_cold with the present sizes, 3.674 mA when the pair was drawn, which also holds the ladder's 0.6 mA that the tail does not carry). Each drain of the pair carries half of it. The cut counts are those of the written GDS.
+The tail current is sized for 3.7 mA, the largest core current of any corner and sample (3.669 mA at fast_cold with the present sizes on the extracted vco, 3.674 mA when the pair was drawn, which also holds the ladder's 0.6 mA that the tail does not carry). Each drain of the pair carries half of it. The cut counts are those of the written GDS.
 
 | Line | Current | Drawn | Carries |
 |---|---|---|---|
