@@ -16,7 +16,7 @@ The specification is `signoff/vco.limits.toml`. What is not met yet is listed in
 | rf_pad primitive and the analog_pad cell (pad, dantenna, dpantenna) | pass DRC and PEX; analog_pad passes LVS, the bare pads wait on a tool row; pad_capacitance met after extraction (`doc/analog_pad.md`) |
 | vco_pair (pair and tail mirror in three rows), vco_bias (enable, precharge capacitor and gate-bias ladder), vco_buffer (mirror-image buffer, 1:80 tail) | drawn; pass DRC, LVS and PEX (`doc/vco_layout.md`) |
 | vco top cell | drawn; passes DRC, LVS and PEX on our extraction, on which signoff's vco bench meets band, core_current, pad_swing and startup at the three corners and in the mismatch samples, and at the eleven crossings of `study/crossings.toml`, passives against transistors among them (`doc/vco_design.md`); the three faults are caught |
-| tg_mux cell (two transmission gates and the select inverter) and its bench | passes DRC, LVS and PEX; mux_ron met on the extraction with wire resistance; the cold crossing misses (`doc/tg_mux.md`, `signoff/pending`) |
+| tg_mux cell (two transmission gates and the select inverter) and its bench | passes DRC, LVS and PEX; mux_ron met at the three corners on the extraction with wire resistance; slow transistors at the low supply fail it except near the hot corner, and at -40 C slow transistors at 1.2 V and typical ones at 1.08 V fail it too (`doc/tg_mux.md`, `signoff/pending`) |
 | noise bench (phase noise at 1 MHz by the paper's equation (2)) | runs on the extracted vco at the band centre; the stretch row is missed at every corner (`doc/vco_design.md`, section Phase noise) |
 
 ## Set-up and use

@@ -95,7 +95,7 @@ The current over 1 mV gives 15.261 ohm, the bench's figure (ron_in1_half_ohm = 1
 
 ## Cold crossing
 
-At ss, -40 C and 1.08 V (ss_cold of study/crossings.toml, outside the specification's corners) the largest figure is 215.03 ohm at 0.555 V, and 190.31 ohm at VDD/2, more than four times the row's limit. `tclsh study/mux_crossing.tcl FOLDER` runs the bench there outside signoff, with a header written the way signoff writes its own. The thresholds rise in the cold slow corner. A copy of `study/mux_hand.sp` moved to that corner and 0.54 V gives a threshold of 0.534 V for the NMOS and 0.608 V for the PMOS, with their bodies at the rails. Their sum exceeds VDD, so at mid-rail both devices are at or below threshold and neither conducts well. We have not mended it, and `signoff/pending` lists the miss with its figure. As the resistance falls about in proportion to the width, the gates would need some 4.3 times their width to meet 50 ohm there, which we have not simulated.
+At ss, -40 C and 1.08 V (ss_cold of study/crossings.toml, outside the specification's corners) the largest figure is 215.03 ohm at 0.555 V, and 190.31 ohm at VDD/2, more than four times the row's limit. The row also fails on slow transistors at 1.08 V at room temperature and holds there only near the hot corner. At -40 C it also fails with slow transistors at 1.2 V and with typical ones at 1.08 V. `tclsh study/mux_crossing.tcl FOLDER` runs the bench there outside signoff, with a header written the way signoff writes its own. The thresholds rise in the cold slow corner. A copy of `study/mux_hand.sp` moved to that corner and 0.54 V gives a threshold of 0.534 V for the NMOS and 0.608 V for the PMOS, with their bodies at the rails. Their sum exceeds VDD, so at mid-rail both devices are at or below threshold and neither conducts well. We have not mended it, and `signoff/pending` lists the miss with its figure. As the resistance falls about in proportion to the width, the gates would need some 4.3 times their width to meet 50 ohm there, which we have not simulated.
 
 ## Layout
 
@@ -116,5 +116,5 @@ Against the schematic the wiring adds 2.2 to 9.2 ohm to a path, more to in1, who
 
 ## Not done
 
-- The cold crossing misses the row's 50 ohm by more than four times (215.03 ohm on the schematic), and `signoff/pending` lists it. A mend (wider gates or a boosted gate drive) is not built.
+- The cold crossing misses the row's 50 ohm by more than four times (215.03 ohm on the schematic), and `signoff/pending` lists it. The row also fails on slow transistors at 1.08 V at room temperature and holds there only near the hot corner. At -40 C it also fails with slow transistors at 1.2 V and with typical ones at 1.08 V. A mend (wider gates or a boosted gate drive) is not built.
 - Only the on-resistance is measured. Off isolation, charge injection, switching time and leakage of the gate that is off are not.
