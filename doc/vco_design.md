@@ -366,7 +366,7 @@ Both fail pad_swing at slow_hot, and `signoff run` counts both as caught. At typ
 
 signoff judges the rows on our extraction of the drawn vco (`make extract`, `build/extracted/vco.spice`, doc/vco_layout.md). The extraction's wiring lowers the band, so the fixed capacitor C1 and the precharge capacitor C2 are trimmed on it, each trial in a copy of the project with the layout and the extraction rebuilt. C2 is 33.5 um, with which the slow_hot tail reaches 90 % in 6.6 ns (8.1 ns in the samples), inside our 10 ns target. C1 is 24.3 um, which leaves about equal margins at the two crossings that bound the band: 27.9 MHz at the bottom with slow transistors and bcs passives at -40 C and 1.08 V, and 31.0 MHz at the top with fast transistors and wcs passives at 125 C and 1.32 V (crossing table below).
 
-The schematic is not trimmed on its own. With the present sizes it keeps 43.9 MHz of band at fast_cold, and its largest gate figure there is 1.307 V, because its pgate node lacks the extracted wiring that slows the precharge. The schematic is not the signed-off view.
+The schematic is not trimmed on its own. With the present sizes it keeps 43.9 MHz of band at fast_cold, and its largest gate figure there is 1.307 V, above the extracted vco's, because its pgate node lacks the extracted wiring that slows the precharge. The schematic is not the signed-off view.
 
 The figures of the three views at the present sizes, nominal runs. The schematic and the schematic with the extracted tank come from `tclsh study/vco_runs.tcl FOLDER` and `tclsh study/vco_runs.tcl -tank extracted FOLDER`, the three corners a run, each run on one core under `taskset`. The extracted vco's come from `make test` (`signoff run signoff/vco.toml`, the spec check), which also ran eight mismatch samples at each corner:
 
