@@ -483,17 +483,28 @@ test bench-schematic-vco {every file that xschem/vco.tcl writes equals the commi
     }]
 } {{analog_pad.sym prim_tank.sym vco.sch vco_bias.sch vco_bias.sym vco_buffer.sch vco_buffer.sym vco_pair.sch vco_pair.sym} {1 1 1 1 1 1 1 1 1}}
 
+# the sizes of xschem/vco_sizes.tcl, as name -> value, read apart from the tests' globals
+proc vco_sizes {} {
+    set sizes [interp create]
+    $sizes eval [list source [file join $::root xschem vco_sizes.tcl]]
+    set values [dict create]
+    foreach name [$sizes eval {info globals}] {
+        if {[$sizes eval [list array exists ::$name]]} continue
+        dict set values $name [$sizes eval [list set ::$name]]
+    }
+    interp delete $sizes
+    return $values
+}
+
 # vco_buffer's resistors are drawn from layout/resistors_buffer.txt; LVS would also refuse a
 # wrong size, but only after the whole layout run
 test bench-buffer-resistors {layout/resistors_buffer.txt holds the sizes of xschem/vco_sizes.tcl} {
-    set sizes [interp create]
-    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
+    set sizes [vco_sizes]
     set expected [dict create \
-        rbuf_gate [list 0.5 [$sizes eval {set gate_bias}]] \
-        rbuf_deg [$sizes eval {set degeneration}] \
-        rbuf_top [list 0.5 [lindex [$sizes eval {set divider}] 0]] \
-        rbuf_bottom [list 0.5 [lindex [$sizes eval {set divider}] 1]]]
-    interp delete $sizes
+        rbuf_gate [list 0.5 [dict get $sizes gate_bias]] \
+        rbuf_deg [dict get $sizes degeneration] \
+        rbuf_top [list 0.5 [lindex [dict get $sizes divider] 0]] \
+        rbuf_bottom [list 0.5 [lindex [dict get $sizes divider] 1]]]
     set channel [open [file join $root layout resistors_buffer.txt] r]
     set table [dict create]
     foreach line [split [read $channel] \n] {
@@ -509,11 +520,8 @@ test bench-buffer-resistors {layout/resistors_buffer.txt holds the sizes of xsch
 
 # the tank's layout takes its segments from tank_segments, the schematic from segments
 test bench-tank-segments {tank_segments in xschem/vco_sizes.tcl draws the segments of the schematic's sizes} {
-    set sizes [interp create]
-    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
-    set segments [$sizes eval {set segments}]
-    set drawn [$sizes eval {set tank_segments}]
-    interp delete $sizes
+    set segments [dict get [vco_sizes] segments]
+    set drawn [dict get [vco_sizes] tank_segments]
     set table [beltank::resistor_table [file join $root layout resistors.txt]]
     list [llength $drawn] [lmap schematic $segments layout $drawn {
         lassign $schematic width side length
@@ -525,10 +533,7 @@ test bench-tank-segments {tank_segments in xschem/vco_sizes.tcl draws the segmen
 
 # vco_bias draws its ladder as rl0 to rl4 of layout/resistors.txt, the schematic from ladder
 test bench-ladder-resistors {rl0 to rl4 in layout/resistors.txt are the ladder of xschem/vco_sizes.tcl} {
-    set sizes [interp create]
-    $sizes eval [list source [file join $root xschem vco_sizes.tcl]]
-    set ladder [$sizes eval {set ladder}]
-    interp delete $sizes
+    set ladder [dict get [vco_sizes] ladder]
     set table [beltank::resistor_table [file join $root layout resistors.txt]]
     list [llength $ladder] [lmap resistor $ladder index {0 1 2 3 4} {
         lassign $resistor width length

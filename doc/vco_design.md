@@ -176,7 +176,7 @@ The vco bench reads the frequency only after the slowest segment's gate bias has
 - Finding 16: the top tap was lowered from 0.78 to 0.70 of vddc, so the top gate peaked at 1.274 V at fast_cold in the core bench. The longer lowest ladder resistor of finding 20's mend put it at 0.713 of vddc, and the top gate peaks at 1.293 V there in the core bench. The vco's ladder keeps the top tap at 0.711 of vddc, and on the extracted vco the largest gate figure from the en edge is 1.289 V (1.296 V in the samples).
 - Finding 17: one core transient of 75 ns at typical and tune 0.6 V took 5.39 s and 4.44 s in two runs under `taskset -c 0,1` with nothing else running (`time taskset -c 0,1 ngspice -b typical.tune0.60.sp` in `build/bench/vco_core/typical`, with the series resistors). The whole core bench, 39 such runs two at a time, adds about 3 minutes to CI. The clean CI run took 3 min 39 s under `taskset -c 0,1` with the core bench, and 9 min 28 s once signoff's vco bench and the two faults were added. Four segments stay.
 - Finding 18: the noise sum above.
-- Finding 19: the ladder is switched by en. By hand, for the ladder before its lowest resistor was lengthened and with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). With the present ladder the core bench gives 44.7 ns at typical and 47.3 ns at slow_hot, and 47.0 ns at typical with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. The gates need not settle inside the start-up window (finding 21), only before the frequency is read, which every vco bench run does (section Oxide). The en-low current is the vco bench's figure, 0.094 uA at worst (slow_hot) on the schematic, and on the extracted vco within the operating point's tolerance (section The vco after extraction).
+- Finding 19: the ladder is switched by en. By hand, for the ladder before its lowest resistor was lengthened and with the gate capacitances of the typical operating point at tune 0 V (coupling plus varactor, 2.82, 1.07, 1.10 and 3.29 pF, from `bench/segment_gains.tcl`), the Elmore delay through the ladder is 4.8 ns to tap 1 and 4.6 ns to tap 3, and the bias resistors add 2.7 and 3.0 ns. A 0.5 V step at tap 1 then comes within 5 mV in 4.6 time constants (34 ns), and the 0.84 V step at tap 3 in 5.1 (39 ns). With its own ladder the core bench gives 44.7 ns at typical and 47.3 ns at slow_hot, and 47.0 ns at typical with the tail off (`tclsh bench/vco_core.tcl -corners tests/cases/corners_nostart.toml nostart build/study/settle_nostart 0.0`), so the oscillation does not slow it. The gates need not settle inside the start-up window (finding 21), only before the frequency is read, which every vco bench run does (section Oxide). The en-low current is the vco bench's figure, 0.094 uA at worst (slow_hot) on the schematic, and on the extracted vco within the operating point's tolerance (section The vco after extraction).
 - Finding 20: the turn-on stress is the vco bench's, from the en edge (section Oxide), at the three corners, their eight samples each and the four crossings, the ff, 125 C, 1.08 V one among them. The ladder stays switched by en, and no weak always-on ladder was built. Tune stood 1.326 V above the lowest gates at fast_cold before the mend, and the largest figure is now 1.318 V.
 - Finding 21: the swing is not held back until the gates settle. The start-up row counts from the en edge to 90 % of the settled amplitude while the gates still rise (23.7 ns at slow_hot in the vco bench), and the frequency is read after the gates have settled (at most 53.6 ns after the edge on the extracted vco).
 
@@ -253,7 +253,7 @@ The buffer's input replaces the 100 fF estimate that the core bench puts on each
 
 ### Gate-bias taps
 
-The vco's ladder puts the taps at 0.461, 0.551, 0.632 and 0.713 of vddc (operating point of the noise bench's centre run at typical on the extracted vco; 0.460, 0.550, 0.630 and 0.711 by hand from 130 ohm/um and 35 ohm of ends for a 2 um rppd and 111 ohm for the switch). The whole ladder is 1988 ohm with the switch, as before, so it still draws 0.60 mA at 1.2 V. The core bench's cell keeps the earlier taps, 0.28 to 0.71 of vddc.
+The vco's ladder puts the taps at 0.461, 0.551, 0.632 and 0.713 of vddc (operating point of the noise bench's centre run at typical on the extracted vco; 0.460, 0.550, 0.630 and 0.711 by hand from 130 ohm/um and 35 ohm of ends for a 2 um rppd and 111 ohm for the switch). The whole ladder is 1988 ohm with the switch, as before, so it still draws 0.60 mA at 1.2 V.
 
 A segment whose tap lies little above the varactor's threshold is only partly inverted at tune 0 V, and least with slow transistors at a low supply and -40 C. Its share of the bottom of the band then follows the threshold, and bcs passives, which take 10 % off the fixed and coupling capacitors, raise the bottom at the same crossing. With the lowest tap at 0.46 of vddc (0.50 V at 1.08 V) every segment is driven well past the threshold at tune 0 V, so the bottom of the band depends much less on it: slow transistors raise it by 21.8 MHz against typical ones, both with bcs passives and ind_q 13 at 27 C and 1.2 V (bias_scale 0.9 and 1.0, section The vco after extraction, crossing table). The top tap stays at 0.71 of vddc for the gate oxide (section Oxide).
 
